@@ -8,11 +8,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
+.DEFAULT_GOAL := all
+
 include mk/wake_seq.mk
 
 .PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300
 
-all: netlists wake_seq characterise
+all: netlists wake_seq clock characterise
 
 netlists: $(NETLISTS)
 
@@ -22,11 +24,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	test -s $@
 
+clock: build/clock.inc
+
+build/clock.inc: scripts/write_clock.py
+	mkdir -p build
+	$(PYTHON) $< --output $@
+
 # main job: crossing, I0 and ripple at the typical corner
-characterise: netlists wake_seq
+characterise: netlists wake_seq clock
 	signoff sim signoff/caiman_phase.toml trim --corner typical
 
-test: netlists wake_seq pytest signoff pending
+test: netlists wake_seq clock pytest signoff pending
 
 pytest:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests
@@ -45,9 +53,6 @@ pending:
 # recorded sweeps, kept out of CI
 i0-range: netlists
 	$(PYTHON) scripts/i0_range.py
-
-clock:
-	$(PYTHON) scripts/write_clock.py
 
 spread300: netlists
 	mkdir -p runs

@@ -2,7 +2,7 @@
 .include ../spice/caiman_analog.spice
 .include ../build/wake_seq/wake_seq.spice
 .include i0_range.inc
-.include clock.inc
+.include ../build/clock.inc
 .csparam supply_a={vdd}
 .csparam supply_d={vddd}
 

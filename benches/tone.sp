@@ -1,7 +1,7 @@
 * tone: phase and gain of a 100 kHz tone through the whole circuit, after wake-up
 .include ../spice/caiman_phase.spice
 .include i0_range.inc
-.include clock.inc
+.include ../build/clock.inc
 
 * supplies
 Vdda vdda 0 {vdd}

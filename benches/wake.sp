@@ -1,7 +1,7 @@
 * wake: READY and output settling from PD falling, 100 kHz tone present
 .include ../spice/caiman_phase.spice
 .include i0_range.inc
-.include clock.inc
+.include ../build/clock.inc
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/clock.inc, the 1 MHz bench clock as a PWL source with 5 ns edges."""
+"""Write build/clock.inc, the 1 MHz bench clock as a PWL source with 5 ns edges."""
 import argparse
 
 EDGE = 5e-9
@@ -19,7 +19,7 @@ def edge_points(time, start, end):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop", type=float, default=160e-6)
-    parser.add_argument("--output", default="benches/clock.inc")
+    parser.add_argument("--output", default="build/clock.inc")
     args = parser.parse_args()
 
     points = [(0.0, 0.0)]

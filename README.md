@@ -91,7 +91,7 @@ the planted faults are not built yet.
 | `doc/` | design review and design notes |
 | `tests/` | tests of the project's own measurement code and generators |
 
-`xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `benches/clock.inc`
+`xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `build/clock.inc`
 by `scripts/write_clock.py` and `benches/i0_range.inc` by `scripts/i0_range.py`. The other
 schematics, the SPICE levels and the decks are hand-written.
 
