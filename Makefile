@@ -11,10 +11,11 @@ JOBS ?= $(shell nproc)
 .DEFAULT_GOAL := all
 
 include mk/wake_seq.mk
+include mk/gm_cell.mk
 
 .PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300
 
-all: netlists wake_seq clock characterise
+all: netlists wake_seq clock gm_cell-layout characterise
 
 netlists: $(NETLISTS)
 
@@ -31,10 +32,10 @@ build/clock.inc: scripts/write_clock.py
 	$(PYTHON) $< --output $@
 
 # main job: crossing, I0 and ripple at the typical corner
-characterise: netlists wake_seq clock
+characterise: netlists wake_seq clock gm_cell-layout
 	signoff sim signoff/caiman_phase.toml trim --corner typical
 
-test: netlists wake_seq clock pytest signoff pending
+test: netlists wake_seq clock gm_cell-layout pytest signoff pending
 
 pytest:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests
