@@ -117,6 +117,34 @@ Tuning range at high I0
    cascodes into n1 and n2. The window between the two ends is the open item of the
    tuning rows, and slow_cold at 85 °C has no operating point yet.
 
+Layout
+------
+
+Pads off their strips
+   The first draw of gm_cell put every via pad 0.125 µm right of its source or drain
+   strip. Magic places a generated device by its own bounding box, which leaves out the
+   implants that KLayout counts, so offsets read from the GDS were wrong. The script now
+   reads the placed box back from Magic after each device and takes the centre from it.
+
+Floating pfet row
+   The pfet terminals came out unconnected in the extraction. Magic does not stack
+   via1, via2 and via3 on one spot, and a via3 drawn 0.30 µm square holds no cut. Each
+   via now steps 0.6 µm towards the channel and via3 is drawn 0.32 µm square.
+
+Small gate contacts
+   The unused gate contact of a minimum pfet is a metal1 island of 0.067 µm², under the
+   0.083 µm² minimum. Both gate contacts of every device now carry a 0.4 µm pad.
+
+Latch-up spacing
+   The 40 µm follower sink and the MOS capacitors put diffusion more than 15 µm from the
+   ring (LU.2). Every gap of the nfet row now carries a tap column, and the sink is drawn
+   as four parallel quarters, which LVS merges back.
+
+High-po resistor missing from the extraction
+   After Magic's full DRC style had run in the same session, the extraction dropped the
+   res_high_po device and netgen found the cell one device short. Extraction for scratch
+   LVS runs now goes in its own Magic session.
+
 Tools
 -----
 

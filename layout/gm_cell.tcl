@@ -106,6 +106,13 @@ proc mos {row name model w l d g s} {
     }
 }
 
+# A wide device is drawn as equal parallel parts, which LVS merges back.
+proc mos_parts {parts row name model w l d g s} {
+    for {set k 0} {$k < $parts} {incr k} {
+        mos $row ${name}_$k $model [expr {double($w) / $parts}] $l $d $g $s
+    }
+}
+
 proc resistor {row name l plus minus} {
     global cursor gap pad
     upvar #0 row_edge_$row edge
@@ -179,11 +186,7 @@ set cursor(p) 1.5
 # pair follow in one group.
 mos n CY0 nfet_01v8_lvt 18 20 vss yr vss
 mos n CY1 nfet_01v8_lvt 18 20 vss yr vss
-# MRS is drawn as four parallel quarters to keep the row low
-mos n MRS0 nfet_01v8 10 2 r yr vss
-mos n MRS1 nfet_01v8 10 2 r yr vss
-mos n MRS2 nfet_01v8 10 2 r yr vss
-mos n MRS3 nfet_01v8 10 2 r yr vss
+mos_parts 4 n MRS nfet_01v8 40 2 r yr vss
 mos n MRF nfet_01v8 8 4 yr vbn r
 mos n DY nfet_01v8 1 0.15 yr pd vss
 mos n SE nfet_01v8 1 0.15 ex pd_b exs
