@@ -33,8 +33,8 @@ def mim(name, top, bottom, x, y, note):
     label(x, y + 30, bottom)
     text(note, x + 40, y - 50, 0.2)
 
-def resistor(name, plus, minus, x, y, note):
-    out.append(f'C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L=24.8 model=res_high_po_0p35 spiceprefix=X mult=1}}')
+def resistor(name, plus, minus, x, y, note, length='24.8'):
+    out.append(f'C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L={length} model=res_high_po_0p35 spiceprefix=X mult=1}}')
     label(x, y - 30, plus)
     label(x, y + 30, minus)
     label(x - 20, y, 'vss', left=True)
@@ -56,6 +56,17 @@ def group(title, x0, y0, rows, devices):
 
 def M(*args):
     return lambda x, y: mos(*args[:8], x, y, args[8])
+
+
+# preset resistor, R C near 8 us with CF
+PRESET_SEGMENTS = 8
+
+
+def preset_segment(k):
+    end = 'vgf' if k == PRESET_SEGMENTS - 1 else f'fr{k + 1}'
+    note = '8 x 48 um of res_high_po, about 0.44 MOhm' if k == 0 else 'preset segment'
+    return lambda x, y: resistor(f'RFP{k + 1}', f'fr{k}', end, x, y, note, length='48')
+
 
 header = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 text('Replica bias for the vbp, vbn, vcn, vcp and vpre lines, with the I0 and I_T copies', 0, -420, 0.4)
@@ -92,10 +103,8 @@ group('input replica and filter', 1200, -250, 7, [
     M(P, 'MFA', '0.42', '2', 'vg', 'fm', 'fm', 'vg', 'pseudo-resistor, well at vg'),
     M(P, 'MFB', '0.42', '2', 'vgf', 'fm', 'fm', 'vg', 'pseudo-resistor, well at vg'),
     lambda x, y: mim('CF[9:0]', 'vgf', 'vss', x, y, 'about 22 pF: the wake-up step of the replica drains moves it by a few mV'),
-    *[M(N, f'MFP{k + 1}', '0.5', '20', node, 'pd', f'fp{k + 1}', 'vss',
-        'preset chain, about 0.6 MOhm in all' if k == 0 else 'preset chain')
-      for k, node in enumerate(['vg', 'fp1'])],
-    M(PL, 'MFP3', '0.42', '4', 'fp2', 'pd_b', 'vgf', 'vg', 'last link: no junction biased at vgf'),
+    M(PL, 'MFP', '10', '0.5', 'fr0', 'pd_b', 'vg', 'vg', 'wide lvt switch in the vg well: linear at 0.1 V overdrive'),
+    *[preset_segment(k) for k in range(PRESET_SEGMENTS)],
     M(N, 'MR[1:0]', '12', '10', 'vbps', 'vgf', 'vss', 'vss', '2 input units: half the input bias'),
     M(N, 'SR', '1', '0.15', 'vbp', 'pd_b', 'vbps', 'vss', 'minimum switch, opens in power-down'),
 ])
@@ -122,7 +131,8 @@ group('vcp reference', 3600, -250, 5, [
     M(P, 'CCP', '15', '15', 'vdda', 'vcp', 'vdda', 'vdda', 'MOS decap, stiff vcp against cell coupling'),
 ])
 text('vcp coupling between the cells doubled the filter HD2, so CCP holds the line stiff.', 3600, 400, 0.2)
-text('The preset chain averages vg over about 10 us in power-down. A fast preset samples the input tone into I_S and I_R when PD falls, and a small filter capacitor takes the drain step of MR and MRP at wake-up (30 mV on 4.4 pF).', 1200, 900, 0.2)
+text('The preset averages vg over about 8 us in power-down. A fast preset samples the input tone into I_S and I_R when PD falls, and a small filter capacitor takes the drain step of MR and MRP at wake-up (30 mV on 4.4 pF).', 1200, 900, 0.2)
+text('After a power-up CF starts empty, so MFP must stay linear with vgf at 0 V. A narrow lvt link there was a 40 nA current source at slow_cold.', 1200, 950, 0.2)
 
 # row 2
 group('precharge diode', 0, 700, 5, [
