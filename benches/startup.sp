@@ -72,7 +72,7 @@ alter vprebs dc = 0
 alter iss dc = 0
 alter iis dc = 0
 save v(pd) i(vsrc) i(vout)
-tran 20n 125u 0 50n uic
+tran 20n 110u 0 50n uic
 let iin_ac = i(vsrc)
 let iout = i(vout)
 wrdata startup.txt v(pd) iin_ac iout

@@ -507,6 +507,66 @@ def test_post_wake_bad_tone(tmp_path):
     assert_fails(run_post("post_wake.py", tmp_path, "--tone-hz", "-100000"))
 
 
+def startup_record(t, pd_fall=60e-6, tau=4e-6, lag_deg=178.0, gain=0.9):
+    """PD rising with the supply over 10 us, held, then falling; tone on iin and iout."""
+    pd = np.interp(t, [0, 10e-6, pd_fall - 5e-9, pd_fall + 5e-9, 1], [0, 1.8, 1.8, 0, 0])
+    tone_in = 4e-6 * np.sin(2 * np.pi * 100e3 * t)
+    tone_out = gain * 4e-6 * np.sin(2 * np.pi * 100e3 * t - np.radians(lag_deg))
+    after = t >= pd_fall
+    level = np.where(after, 10e-6 - 5e-6 * np.exp(-(np.maximum(t, pd_fall) - pd_fall) / tau), 0.0)
+    return pd, 10e-6 + tone_in, level + np.where(after, tone_out, 0.0)
+
+
+def test_post_startup_synthetic(tmp_path):
+    t = jittered(110e-6, 0.02e-6)
+    write_wrdata(tmp_path / "startup.txt", t, *startup_record(t))
+    values = figures(run_post("post_startup.py", tmp_path))
+    assert set(values) == {"settle_us", "phase_deg", "gain_db"}
+    # The running mean over one 10 us period scales the 5 uA step by
+    # (tau/T)(exp(T/tau) - 1); the band is 0.1 uA.
+    assert values["settle_us"] == pytest.approx(4 * np.log(50 * 0.4 * (np.exp(2.5) - 1)), abs=0.02)
+    assert values["phase_deg"] == pytest.approx(-178.0, abs=0.05)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.005)
+
+
+def test_post_startup_lead_and_slow_settling(tmp_path):
+    t = jittered(110e-6, 0.02e-6)
+    write_wrdata(tmp_path / "startup.txt", t, *startup_record(t, tau=2.5e-6, lag_deg=182.0, gain=0.45))
+    values = figures(run_post("post_startup.py", tmp_path))
+    assert values["settle_us"] == pytest.approx(2.5 * np.log(50 * 0.25 * (np.exp(4) - 1)), abs=0.02)
+    assert values["phase_deg"] == pytest.approx(-182.0, abs=0.05)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(0.45), abs=0.005)
+
+
+def test_post_startup_pd_edges(tmp_path):
+    t = jittered(110e-6, 0.02e-6)
+    pd, iin, iout = startup_record(t)
+
+    # PD that never falls, never rises, or rises instead
+    write_wrdata(tmp_path / "startup.txt", t, np.where(t > 10e-6, 1.8, pd), iin, iout)
+    assert_fails(run_post("post_startup.py", tmp_path))
+    write_wrdata(tmp_path / "startup.txt", t, 0 * pd, iin, iout)
+    assert_fails(run_post("post_startup.py", tmp_path))
+    write_wrdata(tmp_path / "startup.txt", t, 1.8 - pd, iin, iout)
+    assert_fails(run_post("post_startup.py", tmp_path))
+
+
+def test_post_startup_output_carries_input_alone(tmp_path):
+    t = jittered(110e-6, 0.02e-6)
+    pd, iin, iout = startup_record(t)
+    write_wrdata(tmp_path / "startup.txt", t, pd, iin, np.where(t >= 60e-6, iin, 0.0))
+    values = figures(run_post("post_startup.py", tmp_path))
+    assert values["phase_deg"] == pytest.approx(0.0, abs=0.05)
+    assert values["gain_db"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_post_startup_output_still_moving(tmp_path):
+    t = jittered(110e-6, 0.02e-6)
+    pd, iin, iout = startup_record(t, tau=40e-6)
+    write_wrdata(tmp_path / "startup.txt", t, pd, iin, iout)
+    assert_fails(run_post("post_startup.py", tmp_path))
+
+
 @pytest.mark.parametrize("script, folder", [
     ("post_tone.py", "empty"), ("post_thd.py", "empty"), ("post_wake.py", "empty"),
     ("post_tone.py", "garbled"), ("post_tone.py", "short"),
@@ -517,14 +577,14 @@ def test_post_fails_on_broken_cases(cases, script, folder):
     assert_fails(run_post(script, cases / folder))
 
 
-@pytest.mark.parametrize("script", ["post_tone.py", "post_thd.py", "post_wake.py"])
+@pytest.mark.parametrize("script", ["post_tone.py", "post_thd.py", "post_wake.py", "post_startup.py"])
 def test_post_fails_on_missing_file(script, tmp_path):
     result = run_post(script, tmp_path)
     assert_fails(result)
     assert "cannot read" in result.stderr
 
 
-@pytest.mark.parametrize("script", ["post_tone.py", "post_thd.py", "post_wake.py"])
+@pytest.mark.parametrize("script", ["post_tone.py", "post_thd.py", "post_wake.py", "post_startup.py"])
 def test_post_fails_without_signoff_dir(script, tmp_path):
     result = run_post(script, tmp_path, environment=False)
     assert_fails(result)
@@ -533,6 +593,7 @@ def test_post_fails_without_signoff_dir(script, tmp_path):
 
 @pytest.mark.parametrize("script, name, vectors", [
     ("post_tone.py", "tone.txt", 2), ("post_thd.py", "thd.txt", 1), ("post_wake.py", "wake.txt", 3),
+    ("post_startup.py", "startup.txt", 3),
 ])
 def test_post_fails_on_wrong_vector_count(script, name, vectors, tmp_path):
     t = jittered(100e-6, 0.05e-6)
