@@ -33,18 +33,28 @@ C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=pd_b}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=exs}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
 T {opens the expander in power-down; the state gate stays live} 40 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=PX[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=PX1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 lab=ex}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=ex}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l12 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -280 0 0 {name=PX2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -310 0 1 {name=l9b lab=vdda}
+C {devices/lab_pin.sym} 180 -280 0 0 {name=l10b lab=ex}
+C {devices/lab_pin.sym} 220 -250 0 1 {name=l11b lab=ex}
+C {devices/lab_pin.sym} 220 -280 0 1 {name=l12b lab=vdda}
 T {pfet mirror unit, two units so a half copy is one unit} 40 -270 0 0 0.2 0.2 {}
 T {compressor} 400 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=PA[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=PA1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l13 lab=vdda}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l14 lab=ex}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l15 lab=a}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l16 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=PA2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -310 0 1 {name=l13b lab=vdda}
+C {devices/lab_pin.sym} 580 -280 0 0 {name=l14b lab=ex}
+C {devices/lab_pin.sym} 620 -250 0 1 {name=l15b lab=a}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l16b lab=vdda}
 T {Ix into the compressor} 440 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l17 lab=a}
@@ -53,17 +63,27 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l19 lab=r}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l20 lab=vss}
 T {exact copy of ME: same W, L, nf, orientation and source node} 440 10 0 0 0.2 0.2 {}
 T {I0 input} 800 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=PI[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=PI1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=l22 lab=io}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l23 lab=io}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l24 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -280 0 0 {name=PI2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -310 0 1 {name=l21b lab=vdda}
+C {devices/lab_pin.sym} 980 -280 0 0 {name=l22b lab=io}
+C {devices/lab_pin.sym} 1020 -250 0 1 {name=l23b lab=io}
+C {devices/lab_pin.sym} 1020 -280 0 1 {name=l24b lab=vdda}
 T {two units, I0 pulled out by the bias block} 840 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=PB[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=PB1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l26 lab=io}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l27 lab=b}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=PB2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -180 0 1 {name=l25b lab=vdda}
+C {devices/lab_pin.sym} 980 -150 0 0 {name=l26b lab=io}
+C {devices/lab_pin.sym} 1020 -120 0 1 {name=l27b lab=b}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l28b lab=vdda}
 T {I0 into M3} 840 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l29 lab=b}
@@ -84,17 +104,27 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=b}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l39 lab=r}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l40 lab=vss}
 T {loop unit, carries Iz} 1240 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -280 0 0 {name=P4[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -280 0 0 {name=P41 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l42 lab=p4}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l43 lab=p4}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l44 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=P42 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -310 0 1 {name=l41b lab=vdda}
+C {devices/lab_pin.sym} 1380 -280 0 0 {name=l42b lab=p4}
+C {devices/lab_pin.sym} 1420 -250 0 1 {name=l43b lab=p4}
+C {devices/lab_pin.sym} 1420 -280 0 1 {name=l44b lab=vdda}
 T {Iz sense} 1240 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=P4C[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=P4C1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l45 lab=vdda}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l46 lab=p4}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l47 lab=d2}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l48 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=P4C2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -180 0 1 {name=l45b lab=vdda}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l46b lab=p4}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l47b lab=d2}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l48b lab=vdda}
 T {Iz forced into the follower} 1240 -140 0 0 0.2 0.2 {}
 T {q-node FVF sink} 1600 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MLS W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -147,11 +177,16 @@ C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l76 lab=vss}
 T {sinks about 25 uA with 0.15 V across it} 2040 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=CY[1:0] W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=CY1 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l78 lab=yr}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=CY2 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=l77b lab=vss}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l78b lab=yr}
+C {devices/lab_pin.sym} 2220 330 0 1 {name=l79b lab=vss}
+C {devices/lab_pin.sym} 2220 300 0 1 {name=l80b lab=vss}
 T {dominant pole of the r loop, about 6 pF} 2040 310 0 0 0.2 0.2 {}
 T {output, 2 Iz - (Ix + I0)/2} 2400 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -280 0 0 {name=PXO W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -178,11 +213,16 @@ C {devices/lab_pin.sym} 2380 150 0 0 {name=l94 lab=vcn}
 C {devices/lab_pin.sym} 2420 180 0 1 {name=l95 lab=ol}
 C {devices/lab_pin.sym} 2420 150 0 1 {name=l96 lab=vss}
 T {cascode, same reason} 2440 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MO[1:0] W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MO1 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l97 lab=ol}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l98 lab=b}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l99 lab=r}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MO2 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 270 0 1 {name=l97b lab=ol}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l98b lab=b}
+C {devices/lab_pin.sym} 2620 330 0 1 {name=l99b lab=r}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=l100b lab=vss}
 T {2 Iz: two loop units, copies of M4} 2440 310 0 0 0.2 0.2 {}
 T {power-down clamps} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=UX W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -237,3 +277,4 @@ C {devices/lab_pin.sym} 1800 630 0 1 {name=l134 lab=vss}
 C {devices/capa.sym} 1900 600 0 0 {name=CW8 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1900 570 0 1 {name=l135 lab=out}
 C {devices/lab_pin.sym} 1900 630 0 1 {name=l136 lab=vss}
+
