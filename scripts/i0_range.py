@@ -49,9 +49,9 @@ def current_for(points, target):
 
 def main():
     found, notes = {}, []
-    running = {name: start(corner, temperature) for name, (corner, temperature, _) in CASES.items()}
+    # One case at a time, so the generator uses one core.
     for name, (corner, temperature, target) in CASES.items():
-        points, text = grid(running[name], corner)
+        points, text = grid(start(corner, temperature), corner)
         place = f"{corner}" + (f", {temperature} C" if temperature else "")
         if points is None and name in FALLBACK:
             first = text.strip().splitlines()[0] if text.strip() else "no output"

@@ -6,7 +6,8 @@ S {}
 E {}
 T {Geometric-mean cell: out sinks sqrt(I0 Ix) = g (vx - VT) with g = sqrt(I0 beta)} 0 -500 0 0 0.4 0.4 {}
 T {The loop M1-M2-M3-M4 holds sqrt(Ix) + sqrt(I0) = 2 sqrt(Iz), with M1 and M4 sharing node r and M2 and M3 sharing node q,
-so their body effects cancel in pairs. The output forms 2 Iz - (Ix + I0)/2. Every loop device is the same unit (W=3 L=10),
+so their body effects cancel in pairs. M2 and M3 are the lvt flavour of the same unit: the VT step between the pairs cancels in the loop
+and lifts q by about 0.12 V, which the top of the I0 range needs. The output forms 2 Iz - (Ix + I0)/2. Every loop device is the same unit (W=3 L=10),
 because the kit's models bin on total width and an odd width would not track.} 0 -460 0 0 0.25 0.25 {}
 T {pins} -500 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -480 -300 0 0 {name=p1 lab=vdda}
@@ -63,41 +64,41 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l19 lab=r}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l20 lab=vss}
 T {exact copy of ME: same W, L, nf, orientation and source node} 440 10 0 0 0.2 0.2 {}
 T {I0 input} 800 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=PI1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=PI1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=l22 lab=io}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l23 lab=io}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l24 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -280 0 0 {name=PI2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -280 0 0 {name=PI2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -310 0 1 {name=l21b lab=vdda}
 C {devices/lab_pin.sym} 980 -280 0 0 {name=l22b lab=io}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l23b lab=io}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=l24b lab=vdda}
-T {two units, I0 pulled out by the bias block} 840 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=PB1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two wide units, I0 pulled out by the bias block; saturated at 10 uA each with b near 1.45 V} 840 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=PB1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l26 lab=io}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l27 lab=b}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=PB2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=PB2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -180 0 1 {name=l25b lab=vdda}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l26b lab=io}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l27b lab=b}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l28b lab=vdda}
 T {I0 into M3} 840 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l29 lab=b}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l30 lab=b}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l31 lab=q}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l32 lab=vss}
-T {loop unit} 840 10 0 0 0.2 0.2 {}
+T {lvt loop unit} 840 10 0 0 0.2 0.2 {}
 T {forcing loop: M2 carries exactly the current of M4} 1200 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l33 lab=d2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l34 lab=a}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l35 lab=q}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l36 lab=vss}
-T {loop unit, FVF follower} 1240 10 0 0 0.2 0.2 {}
+T {lvt loop unit, FVF follower} 1240 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M4 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l37 lab=p4}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=b}
@@ -139,13 +140,13 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l53 lab=g}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=b}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=r}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l56 lab=vss}
-T {about Iz/4 for the level shifter} 1640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about Iz/4 for the level shifter; a fixed bias here slowed the cell and doubled the ripple} 1640 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l60 lab=vss}
-T {wide: saturated with q near 0.15 V} 1640 210 0 0 0.2 0.2 {}
+T {wide: q falls to about 0.15 V with 30 uA at the top of the range} 1640 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=CD W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 lab=d2z}
@@ -170,13 +171,13 @@ C {devices/lab_pin.sym} 2020 -130 0 1 {name=l69 lab=yr}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l72 lab=vss}
-T {follower; r = vbn - VGS, near 0.15 V} 2040 -90 0 0 0.2 0.2 {}
+T {follower; r = vbn - VGS, near 0.25 V} 2040 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MRS W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l76 lab=vss}
-T {sinks about 25 uA with 0.15 V across it} 2040 110 0 0 0.2 0.2 {}
+T {sinks up to 40 uA} 2040 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=CY1 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l78 lab=yr}
@@ -195,24 +196,25 @@ C {devices/lab_pin.sym} 2380 -280 0 0 {name=l82 lab=ex}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l83 lab=oh}
 C {devices/lab_pin.sym} 2420 -280 0 1 {name=l84 lab=vdda}
 T {Ix/2: one of two units} 2440 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=PIO W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=PIO W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -180 0 1 {name=l85 lab=vdda}
 C {devices/lab_pin.sym} 2380 -150 0 0 {name=l86 lab=io}
 C {devices/lab_pin.sym} 2420 -120 0 1 {name=l87 lab=oh}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l88 lab=vdda}
 T {I0/2: one of two units} 2440 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -20 0 0 {name=KP W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -20 0 0 {name=KP W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -50 0 1 {name=l89 lab=oh}
-C {devices/lab_pin.sym} 2380 -20 0 0 {name=l90 lab=vcp}
+C {devices/lab_pin.sym} 2380 -20 0 0 {name=l90 lab=kb}
 C {devices/lab_pin.sym} 2420 10 0 1 {name=l91 lab=out}
 C {devices/lab_pin.sym} 2420 -20 0 1 {name=l92 lab=vdda}
-T {Cascode: node 1 takes this output directly, and any output conductance makes its integrator lossy.} 2440 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=KN W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Cascode: node 1 takes this output directly, and any output conductance makes its integrator lossy.
+Its gate is the local kb line: the shared vcp line held node 1 under about 1.1 V.} 2440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 150 0 0 {name=KN W=80 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 120 0 1 {name=l93 lab=out}
-C {devices/lab_pin.sym} 2380 150 0 0 {name=l94 lab=vcn}
+C {devices/lab_pin.sym} 2380 150 0 0 {name=l94 lab=b}
 C {devices/lab_pin.sym} 2420 180 0 1 {name=l95 lab=ol}
 C {devices/lab_pin.sym} 2420 150 0 1 {name=l96 lab=vss}
-T {cascode, same reason} 2440 160 0 0 0.2 0.2 {}
+T {lvt cascode on b: V_DS of MO follows r and Iz} 2440 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MO1 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l97 lab=ol}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l98 lab=b}
@@ -277,4 +279,19 @@ C {devices/lab_pin.sym} 1800 630 0 1 {name=l134 lab=vss}
 C {devices/capa.sym} 1900 600 0 0 {name=CW8 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1900 570 0 1 {name=l135 lab=out}
 C {devices/lab_pin.sym} 1900 630 0 1 {name=l136 lab=vss}
-
+T {cascode bias} 2800 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MKB W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -310 0 1 {name=l140 lab=vdda}
+C {devices/lab_pin.sym} 2780 -280 0 0 {name=l141 lab=kb}
+C {devices/lab_pin.sym} 2820 -250 0 1 {name=l142 lab=kb}
+C {devices/lab_pin.sym} 2820 -280 0 1 {name=l143 lab=vdda}
+T {narrow diode: kb sits about 0.3 V of overdrive under vdda} 2840 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -100 0 0 {name=MKS W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -130 0 1 {name=l144 lab=kb}
+C {devices/lab_pin.sym} 2780 -100 0 0 {name=l145 lab=vbn}
+C {devices/lab_pin.sym} 2820 -70 0 1 {name=l146 lab=r}
+C {devices/lab_pin.sym} 2820 -100 0 1 {name=l147 lab=vss}
+T {one bias unit like MRF; off in power-down with vbn} 2840 -90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 800 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2000 770 0 1 {name=l148 lab=kb}
+C {devices/lab_pin.sym} 2000 830 0 1 {name=l149 lab=vss}
