@@ -28,9 +28,9 @@ XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 .control
 set num_threads=1
 
-* 0.8 uA to 32 uA in 21 steps of 2^(1/4)
-foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let current = 0.8e-6*2^($step/4)
+* 0.4 uA to 32 uA in 26 steps of 2^(1/4)
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
+  let current = 0.4e-6*2^($step/4)
   alterparam i0set = $&current
   reset
   ac dec 40 10k 1meg

@@ -6,8 +6,7 @@ S {}
 E {}
 T {Geometric-mean cell: out sinks sqrt(I0 Ix) = g (vx - VT) with g = sqrt(I0 beta)} 0 -500 0 0 0.4 0.4 {}
 T {The loop M1-M2-M3-M4 holds sqrt(Ix) + sqrt(I0) = 2 sqrt(Iz), with M1 and M4 sharing node r and M2 and M3 sharing node q,
-so their body effects cancel in pairs. M2 and M3 are the lvt flavour of the same unit: the VT step between the pairs cancels in the loop
-and lifts q by about 0.12 V, which the top of the I0 range needs. The output forms 2 Iz - (Ix + I0)/2. Every loop device is the same unit (W=3 L=10),
+so their body effects cancel in pairs. The output forms 2 Iz - (Ix + I0)/2. Every loop device is the same unit (W=3 L=10),
 because the kit's models bin on total width and an odd width would not track.} 0 -460 0 0 0.25 0.25 {}
 T {pins} -500 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -480 -300 0 0 {name=p1 lab=vdda}
@@ -86,42 +85,42 @@ C {devices/lab_pin.sym} 980 -150 0 0 {name=l26b lab=io}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l27b lab=b}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l28b lab=vdda}
 T {I0 into M3} 840 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l29 lab=b}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l30 lab=b}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l31 lab=q}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l32 lab=vss}
-T {lvt loop unit} 840 10 0 0 0.2 0.2 {}
+T {loop unit} 840 10 0 0 0.2 0.2 {}
 T {forcing loop: M2 carries exactly the current of M4} 1200 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l33 lab=d2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l34 lab=a}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l35 lab=q}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l36 lab=vss}
-T {lvt loop unit, FVF follower} 1240 10 0 0 0.2 0.2 {}
+T {loop unit, FVF follower} 1240 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M4 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l37 lab=p4}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=b}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l39 lab=r}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l40 lab=vss}
 T {loop unit, carries Iz} 1240 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -280 0 0 {name=P41 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -280 0 0 {name=P41 W=20 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l42 lab=p4}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l43 lab=p4}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l44 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=P42 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=P42 W=20 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -310 0 1 {name=l41b lab=vdda}
 C {devices/lab_pin.sym} 1380 -280 0 0 {name=l42b lab=p4}
 C {devices/lab_pin.sym} 1420 -250 0 1 {name=l43b lab=p4}
 C {devices/lab_pin.sym} 1420 -280 0 1 {name=l44b lab=vdda}
-T {Iz sense} 1240 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=P4C1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Iz sense. Short units: with L = 6 the drain conductance of M2 closed a positive loop\nthrough q, b and M4 whenever the q loop was opened, and the return ratio read -180 degrees at DC.} 1240 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=P4C1 W=20 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l45 lab=vdda}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l46 lab=p4}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l47 lab=d2}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=P4C2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=P4C2 W=20 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -180 0 1 {name=l45b lab=vdda}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l46b lab=p4}
 C {devices/lab_pin.sym} 1420 -120 0 1 {name=l47b lab=d2}
@@ -146,7 +145,7 @@ C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l60 lab=vss}
-T {wide: q falls to about 0.15 V with 30 uA at the top of the range} 1640 210 0 0 0.2 0.2 {}
+T {wide: q falls to about 0.12 V with 25 uA at the top of the range} 1640 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=CD W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 lab=d2z}
@@ -154,11 +153,11 @@ C {devices/lab_pin.sym} 1620 430 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l64 lab=vss}
 T {About 3 pF of MOS capacitance sets the dominant pole of the q loop.
 Without it the cell oscillates near 1.2 MHz.} 1640 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=18.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 1 {name=l137 lab=d2}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l138 lab=d2z}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l139 lab=vss}
-T {About 20 kOhm: its zero near 2.7 MHz lifts the q-loop margin from 8 to 65 degrees.} 1640 610 0 0 0.2 0.2 {}
+T {About 33 kOhm: its zero near the loop's unity gain lifts the q-loop margin to above 50 degrees.} 1640 610 0 0 0.2 0.2 {}
 T {r-node FVF} 2000 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -280 0 0 {name=PBF W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -310 0 1 {name=l65 lab=vdda}
@@ -171,7 +170,7 @@ C {devices/lab_pin.sym} 2020 -130 0 1 {name=l69 lab=yr}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l72 lab=vss}
-T {follower; r = vbn - VGS, near 0.25 V} 2040 -90 0 0 0.2 0.2 {}
+T {follower; r = vbn - VGS, near 0.3 V, so that q stays above MQ's V_dsat at the top of the range} 2040 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MRS W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
