@@ -134,12 +134,12 @@ C {devices/lab_pin.sym} 1620 -120 0 1 {name=l51 lab=g}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=l52 lab=vss}
 T {Level shift of about 0.5 V keeps M2 saturated.
 A plain FVF leaves the follower at most VT of drain-source voltage.} 1640 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLB W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLB W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l53 lab=g}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=b}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=r}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=ld}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l56 lab=vss}
-T {about Iz/4 for the level shifter; a fixed bias here slowed the cell and doubled the ripple} 1640 10 0 0 0.2 0.2 {}
+T {Iz/4 for the level shifter, from vss: a copy on node r left triode once r rose,\nand a fixed bias slowed the cell and doubled the ripple} 1640 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
@@ -294,3 +294,19 @@ T {one bias unit like MRF; off in power-down with vbn} 2840 -90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 800 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2000 770 0 1 {name=l148 lab=kb}
 C {devices/lab_pin.sym} 2000 830 0 1 {name=l149 lab=vss}
+T {shifter bias} 3200 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -280 0 0 {name=P4D W=5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -310 0 1 {name=l150 lab=vdda}
+C {devices/lab_pin.sym} 3180 -280 0 0 {name=l151 lab=p4}
+C {devices/lab_pin.sym} 3220 -250 0 1 {name=l152 lab=ld}
+C {devices/lab_pin.sym} 3220 -280 0 1 {name=l153 lab=vdda}
+T {quarter of a P4 unit: Iz/4} 3240 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -100 0 0 {name=MLD W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -130 0 1 {name=l154 lab=ld}
+C {devices/lab_pin.sym} 3180 -100 0 0 {name=l155 lab=ld}
+C {devices/lab_pin.sym} 3220 -70 0 1 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 3220 -100 0 1 {name=l157 lab=vss}
+T {diode for MLB, same size} 3240 -90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 800 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2100 770 0 1 {name=l158 lab=ld}
+C {devices/lab_pin.sym} 2100 830 0 1 {name=l159 lab=vss}
