@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 CONFIG = "signoff/caiman_phase.toml"
 MARGIN = 0.04
@@ -30,8 +31,12 @@ def start(corner, temperature):
 
 def grid(process, corner):
     text = process.communicate()[0]
-    currents = {int(k): float(v) for k, v in re.findall(r"grid_i0_ua_(\d+)=([-0-9.e+]+)", text)}
-    crossings = {int(k): float(v) for k, v in re.findall(r"grid_f180_khz_(\d+)=([-0-9.e+]+)", text)}
+    # The summary line of signoff sim is cut short, so the grid is read from the bench's own log.
+    out = process.args[process.args.index("--out") + 1]
+    for log in sorted(Path(out).glob("spec/range/*/run.log")):
+        text += "\n" + log.read_text()
+    currents = {int(k): float(v) for k, v in re.findall(r"grid_i0_ua_(\d+) ?= ?([-0-9.e+]+)", text)}
+    crossings = {int(k): float(v) for k, v in re.findall(r"grid_f180_khz_(\d+) ?= ?([-0-9.e+]+)", text)}
     points = sorted((currents[k] * 1e-6, crossings[k] * 1e3) for k in currents if k in crossings and crossings[k] > 0)
     if process.returncode != 0 or len(points) < 5:
         return None, text

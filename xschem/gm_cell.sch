@@ -279,12 +279,12 @@ C {devices/capa.sym} 1900 600 0 0 {name=CW8 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 1900 570 0 1 {name=l135 lab=out}
 C {devices/lab_pin.sym} 1900 630 0 1 {name=l136 lab=vss}
 T {cascode bias} 2800 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MKB W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MKB W=1 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -310 0 1 {name=l140 lab=vdda}
 C {devices/lab_pin.sym} 2780 -280 0 0 {name=l141 lab=kb}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l142 lab=kb}
 C {devices/lab_pin.sym} 2820 -280 0 1 {name=l143 lab=vdda}
-T {narrow diode: kb sits about 0.3 V of overdrive under vdda} 2840 -270 0 0 0.2 0.2 {}
+T {narrow diode: kb sits about 0.35 V of overdrive under vdda, which splits the room over n1\nbetween PXO, PIO and KP (W = 0.6 and 1.5 both cost 2 to 5 dB of filter THD)} 2840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -100 0 0 {name=MKS W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -130 0 1 {name=l144 lab=kb}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l145 lab=vbn}
