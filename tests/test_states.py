@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import states  # noqa: E402
+
+
+# largest difference between two operating points
+def test_difference_of_known_states():
+    assert states.largest_difference([1.0, 1.2], [1.0, 1.25]) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("first, second", [([0.3, 1.0, 1.1], [0.3, 1.0, 1.4]), ([0.3, 1.0, 1.4], [0.3, 1.0, 1.1])])
+def test_difference_in_both_orders(first, second):
+    assert states.largest_difference(first, second) == pytest.approx(0.3)
+
+
+def test_difference_of_unequal_lists_fails():
+    with pytest.raises(states.StateError):
+        states.largest_difference([1.0], [1.0, 1.1])
+
+
+# reading the printed states
+def test_read_states():
+    text = "state_1 = 1.25\nnoise\nstate_0 = -0.5\n"
+    assert states.read_states(text, 2) == [-0.5, 1.25]
+
+
+@pytest.mark.parametrize("text", ["state_0 = 1.0\n", "state_0 = 1.0\nstate_1 = nan-ish\n", ""])
+def test_missing_or_garbled_states_fail(text):
+    with pytest.raises(states.StateError):
+        states.read_states(text, 2)
+
+
+def test_every_cell_and_the_replica_are_listed():
+    names = states.nodes()
+    assert names[:2] == ["xdut.n1", "xdut.n2"]
+    assert all(f"xdut.xcore.xgm_{cell}.q" in names for cell in "abc")
+    assert "xdut.xbias.rr" in names and len(names) == len(set(names))
