@@ -33,8 +33,8 @@ def mim(name, top, bottom, x, y, note):
     label(x, y + 30, bottom)
     text(note, x + 40, y - 50, 0.2)
 
-def resistor(name, plus, minus, x, y, note):
-    out.append(f'C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L=24.8 model=res_high_po_0p35 spiceprefix=X mult=1}}')
+def resistor(name, plus, minus, x, y, note, length='24.8'):
+    out.append(f'C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L={length} model=res_high_po_0p35 spiceprefix=X mult=1}}')
     label(x, y - 30, plus)
     label(x, y + 30, minus)
     label(x - 20, y, 'vss', left=True)
@@ -147,12 +147,12 @@ group('quarter replica cell', 800, 700, 7, [
     M(NL, 'MLSR', '10', '0.5', 'vdda', 'd2r', 'gr', 'vss', 'lvt level shifter'),
     M(N, 'MLBR', '1', '5', 'gr', 'ldr', 'vss', 'vss', 'shifter bias, Iz/16 from vss'),
     M(N, 'MLDR', '1', '5', 'ldr', 'ldr', 'vss', 'vss', 'diode for MLBR'),
-    M(PL, 'P4DR', '1.25', '3', 'ldr', 'p4r', 'vdda', 'vdda', 'quarter of a P4R unit'),
+    M(PL, 'P4DR', '0.85', '2', 'ldr', 'p4r', 'vdda', 'vdda', 'quarter of a P4R unit'),
     M(N, 'MQR', '20', '2', 'qr', 'gr', 'vss', 'vss', 'FVF sink, quarter of MQ'),
-    M(PL, 'P4R1', '5', '3', 'p4r', 'p4r', 'vdda', 'vdda', '2 units: forcing mirror input, quarter of P4'),
-    M(PL, 'P4R2', '5', '3', 'p4r', 'p4r', 'vdda', 'vdda', 'second unit'),
-    M(PL, 'P4CR1', '5', '3', 'd2r', 'p4r', 'vdda', 'vdda', '2 units: forcing mirror copy'),
-    M(PL, 'P4CR2', '5', '3', 'd2r', 'p4r', 'vdda', 'vdda', 'second unit'),
+    M(PL, 'P4R1', '3.4', '2', 'p4r', 'p4r', 'vdda', 'vdda', '2 units: forcing mirror input, quarter of P4 in W/L'),
+    M(PL, 'P4R2', '3.4', '2', 'p4r', 'p4r', 'vdda', 'vdda', 'second unit'),
+    M(PL, 'P4CR1', '3.4', '2', 'd2r', 'p4r', 'vdda', 'vdda', '2 units: forcing mirror copy'),
+    M(PL, 'P4CR2', '3.4', '2', 'd2r', 'p4r', 'vdda', 'vdda', 'second unit'),
     M(N, 'MOR1', '1.5', '20', 'outr', 'br', 'rr', 'vss', '2 units: output pair'),
     M(N, 'MOR2', '1.5', '20', 'outr', 'br', 'rr', 'vss', 'second unit'),
     M(N, 'MRFR', '8', '4', 'yrr', 'vbn', 'rr', 'vss', 'R-node follower at vbn'),
@@ -160,9 +160,10 @@ group('quarter replica cell', 800, 700, 7, [
     M(PL, 'MPBF[3:0]', *PU, 'yrr', 'vbp', 'vdda', 'vdda', '4 units: 4x the main cells'),
     M(NL, 'CDR1', '18', '20', 'vss', 'd2z', 'vss', 'vss', 'compensation MOS caps'),
     M(NL, 'CDR2', '18', '20', 'vss', 'd2z', 'vss', 'vss', 'second unit'),
+    M(NL, 'CDR3', '18', '20', 'vss', 'd2z', 'vss', 'vss', 'third unit'),
     M(NL, 'CYR1', '18', '20', 'vss', 'yrr', 'vss', 'vss', 'dominant pole of the R loop, as CY'),
     M(NL, 'CYR2', '18', '20', 'vss', 'yrr', 'vss', 'vss', 'second unit'),
-    lambda x, y: resistor('RZR', 'd2r', 'd2z', x, y, 'about 27 kOhm, zero near the loop UGF'),
+    lambda x, y: resistor('RZR', 'd2r', 'd2z', x, y, 'about 55 kOhm, zero near the loop UGF', '50'),
 ])
 text('At 1 unit of follower bias the replica R loop relaxed near 12 kHz, so MPBF uses 4.', 800, 1500, 0.2)
 
