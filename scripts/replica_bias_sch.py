@@ -148,7 +148,7 @@ group('quarter replica cell', 800, 700, 7, [
     M(N, 'MLBR', '1', '5', 'gr', 'ldr', 'vss', 'vss', 'shifter bias, Iz/16 from vss'),
     M(N, 'MLDR', '1', '5', 'ldr', 'ldr', 'vss', 'vss', 'diode for MLBR'),
     M(PL, 'P4DR', '0.85', '2', 'ldr', 'p4r', 'vdda', 'vdda', 'quarter of a P4R unit'),
-    M(N, 'MQR', '20', '2', 'qr', 'gr', 'vss', 'vss', 'FVF sink, quarter of MQ'),
+    M(N, 'MQR', '10', '1', 'qr', 'gr', 'vss', 'vss', 'FVF sink, quarter of MQ'),
     M(PL, 'P4R1', '3.4', '2', 'p4r', 'p4r', 'vdda', 'vdda', '2 units: forcing mirror input, quarter of P4 in W/L'),
     M(PL, 'P4R2', '3.4', '2', 'p4r', 'p4r', 'vdda', 'vdda', 'second unit'),
     M(PL, 'P4CR1', '3.4', '2', 'd2r', 'p4r', 'vdda', 'vdda', '2 units: forcing mirror copy'),

@@ -140,34 +140,24 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=ld}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l56 lab=vss}
 T {Iz/4 for the level shifter, from vss: a copy on node r left triode once r rose,\nand a fixed bias slowed the cell and doubled the ripple} 1640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l60 lab=vss}
-T {wide: q falls to about 0.12 V with 25 uA at the top of the range} 1640 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=CD1 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {wide and short: q falls to about 0.15 V with 25 uA at the top of the range,\nand a small gate keeps the second pole of the q loop high} 1640 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=CD W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 lab=d2z}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=CD2 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l61c2 lab=vss}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l62c2 lab=d2z}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l63c2 lab=vss}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l64c2 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 400 0 0 {name=CD3 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l61c3 lab=vss}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l62c3 lab=d2z}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l63c3 lab=vss}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l64c3 lab=vss}
-T {About 9 pF of MOS capacitance in three units sets the dominant pole of the q loop.
+T {About 3 pF of MOS capacitance sets the dominant pole of the q loop.
 Without it the cell oscillates near 1.2 MHz.} 1640 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 1 {name=l137 lab=d2}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l138 lab=d2z}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l139 lab=vss}
-T {About 44 kOhm: its zero near the loop's unity gain lifts the q-loop margin to about 50 degrees.} 1640 610 0 0 0.2 0.2 {}
+T {About 33 kOhm: its zero near the loop's unity gain lifts the q-loop margin above 50 degrees.\nMore capacitance here bought margin but slowed the cell: 1.6 dB of ripple became 2.7 dB.} 1640 610 0 0 0.2 0.2 {}
 T {r-node FVF} 2000 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -280 0 0 {name=PBF W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -310 0 1 {name=l65 lab=vdda}
