@@ -163,7 +163,7 @@ group('quarter replica cell', 800, 700, 7, [
     M(NL, 'CDR3', '18', '20', 'vss', 'd2z', 'vss', 'vss', 'third unit'),
     M(NL, 'CYR1', '18', '20', 'vss', 'yrr', 'vss', 'vss', 'dominant pole of the R loop, as CY'),
     M(NL, 'CYR2', '18', '20', 'vss', 'yrr', 'vss', 'vss', 'second unit'),
-    lambda x, y: resistor('RZR', 'd2r', 'd2z', x, y, 'about 55 kOhm, zero near the loop UGF', '50'),
+    lambda x, y: resistor('RZR', 'd2r', 'd2z', x, y, 'about 38 kOhm, zero near the loop UGF', '35'),
 ])
 text('At 1 unit of follower bias the replica R loop relaxed near 12 kHz, so MPBF uses 4.', 800, 1500, 0.2)
 

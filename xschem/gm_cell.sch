@@ -153,11 +153,11 @@ C {devices/lab_pin.sym} 1620 430 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l64 lab=vss}
 T {About 3 pF of MOS capacitance sets the dominant pole of the q loop.
 Without it the cell oscillates near 1.2 MHz.} 1640 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 1 {name=l137 lab=d2}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l138 lab=d2z}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l139 lab=vss}
-T {About 33 kOhm: its zero near the loop's unity gain lifts the q-loop margin above 50 degrees.\nMore capacitance here bought margin but slowed the cell: 1.6 dB of ripple became 2.7 dB.} 1640 610 0 0 0.2 0.2 {}
+T {About 22 kOhm: its zero near the loop's unity gain lifts the q-loop margin above 50 degrees.\nMore capacitance here bought margin but slowed the cell: 1.6 dB of ripple became 2.7 dB.} 1640 610 0 0 0.2 0.2 {}
 T {r-node FVF} 2000 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -280 0 0 {name=PBF W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -310 0 1 {name=l65 lab=vdda}
