@@ -112,8 +112,9 @@ def main():
     report = report_lines(names)
     pd_low = "Vpd pd 0 0"
 
-    # Power-up: supplies ramp with PD held, as at the pin, then PD falls and the circuit settles.
-    powerup = deck(header, body, f"optran 0 0 0 50n 60u 10u\nop\ntran 0.2u 120u uic\n"
+    # Power-up: supplies ramp over 20 us with PD held, then PD falls and the circuit settles.
+    # A 10 us ramp stopped ngspice at slow_cold with a time step too small in power-down.
+    powerup = deck(header, body, f"optran 0 0 0 20n 60u 20u\nop\ntran 0.2u 120u uic\n"
                    f"let last = length(time) - 1\n"
                    + "\n".join(f'let s{k} = v({name})[last]\necho "state_{k} = $&s{k}"' for k, name in enumerate(names)),
                    "Vpd pd 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)")

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/caiman_phase.toml"
-MARGIN = 0.04
+MARGIN = 0.03
 SPAN_LIMIT = 16
 
 # The lowest crossing is fastest at ff, -40 C, cap low; the highest is slowest at ss, 85 C, cap high.
