@@ -8,7 +8,7 @@ from pathlib import Path
 
 CELLS = ["replica_bias", "input_mirror", "sum_mirror", "precharge"]
 CELL_NODES = ["r", "q", "a", "b", "d2", "g", "p4", "ex", "yr", "oh", "ol", "kb"]
-REPLICA_NODES = ["rr", "qr", "ar", "br", "d2r", "gr", "p4r", "yrr", "outr"]
+REPLICA_NODES = ["rr", "qr", "ar", "br", "d2r", "gr", "p4r", "yrr", "outr", "vgf"]
 STATES = ["n1", "n2"]
 
 
@@ -33,15 +33,15 @@ def circuit(cell_text, folder="build/xschem"):
     return text + "\n" + core + "\n" + analog
 
 
-def deck(header, body, control, pd_source):
+def deck(header, body, control, pd_source, supply="{vdd}"):
     return f"""* operating state
 .include {header}
 {body}
 .include {Path('benches/i0_range.inc').resolve()}
-Vdd vdda 0 {{vdd}}
+Vdd vdda 0 {supply}
 {pd_source}
 Vpre pre 0 0
-Vpreb pre_b 0 {{vdd}}
+Vpreb pre_b 0 {supply}
 Isrc 0 iin dc 10u
 Rsrc iin 0 1meg
 Csrc iin 0 2p
@@ -112,29 +112,44 @@ def main():
     report = report_lines(names)
     pd_low = "Vpd pd 0 0"
 
-    # Power-up: supplies ramp over 20 us with PD held, then PD falls and the circuit settles.
-    # A 10 us ramp stopped ngspice at slow_cold with a time step too small in power-down.
-    powerup = deck(header, body, f"optran 0 0 0 20n 60u 20u\nop\ntran 0.2u 120u uic\n"
-                   f"let last = length(time) - 1\n"
-                   + "\n".join(f'let s{k} = v({name})[last]\necho "state_{k} = $&s{k}"' for k, name in enumerate(names)),
-                   "Vpd pd 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)")
-    # The transient starts from the power-down operating point, not from zero.
-    powerup = powerup.replace("tran 0.2u 120u uic", "tran 0.2u 120u")
+    # Power-up: every node starts at zero, the supply ramps over 10 us with PD high,
+    # PD falls 50 us later, and the state is read 140 us after that.
+    last = "let last = length(time) - 1\n"
+    readout = "\n".join(f'let s{k} = v({name})[last]\necho "state_{k} = $&s{k}"' for k, name in enumerate(names))
+    powerup = deck(header, body, f"tran 0.2u 200u uic\n{last}{readout}\n"
+                   'let filter = v(xdut.xbias.vgf)[last]\necho "vgf_powerup = $&filter"',
+                   "Vpd pd 0 PWL(0 0 10u {vdd} 60u {vdd} 60.01u 0)", "PWL(0 0 10u {vdd})")
     try:
         reached = read_states(run(folder, "powerup", powerup), len(names))
         low = read_states(run(folder, "low", deck(header, body + "\n" + held("0.3"), "op\n" + report, pd_low)), len(names))
         high = read_states(run(folder, "high", deck(header, body + "\n" + held(f"{supply - 0.3:.3f}"), "op\n" + report, pd_low)), len(names))
+        # The same power-up with only the replica's input filter charged to its operating
+        # level, which separates the cells' own start-up from the filter's preset.
+        charged = body + f"\n.ic v(xdut.xbias.vgf)={low[names.index('xdut.xbias.vgf')]:.4f}"
+        filled = read_states(run(folder, "filled", powerup.replace(body, charged)), len(names))
     except (OSError, StateError) as error:
         print(f"states.py: error: {error}", file=sys.stderr)
         return 1
 
     count = len(STATES)
+    filter_level = re.search(r"(?m)^vgf_powerup = (\S+)$", (folder / "states_powerup.log").read_text())
     print(f"n1_powerup = {reached[0]:.4f}")
+    if filter_level:
+        print(f"vgf_powerup = {float(filter_level[1]):.4f}")
     print(f"n2_powerup = {reached[1]:.4f}")
+    print(f"n1_held = {low[0]:.4f}")
+    print(f"n2_held = {low[1]:.4f}")
     print(f"state_low_mv = {1e3 * largest_difference(reached[:count], low[:count]):.2f}")
     print(f"state_high_mv = {1e3 * largest_difference(reached[:count], high[:count]):.2f}")
     print(f"node_low_mv = {1e3 * largest_difference(reached, low):.2f}")
     print(f"node_high_mv = {1e3 * largest_difference(reached, high):.2f}")
+    print(f"n1_filled = {filled[0]:.4f}")
+    print(f"n2_filled = {filled[1]:.4f}")
+    print(f"state_filled_mv = {1e3 * largest_difference(filled[:count], low[:count]):.2f}")
+    cells = [k for k, name in enumerate(names) if ".xgm_" in name]
+    print(f"cell_filled_mv = {1e3 * largest_difference([filled[k] for k in cells], [low[k] for k in cells]):.2f}")
+    print(f"vgf_filled = {filled[names.index('xdut.xbias.vgf')]:.4f}")
+    print(f"vgf_held = {low[names.index('xdut.xbias.vgf')]:.4f}")
     print(f"held_mv = {1e3 * largest_difference(low[:count], high[:count]):.2f}")
     print(f"held_node_mv = {1e3 * largest_difference(low, high):.2f}")
     print(f"state_mv = {1e3 * max(largest_difference(reached[:count], low[:count]), largest_difference(reached[:count], high[:count])):.2f}")
