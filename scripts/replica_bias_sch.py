@@ -109,7 +109,7 @@ group('vbp line', 2000, -250, 5, [
 
 group('vbn and vcn references', 2800, -250, 5, [
     M(PL, 'MPNR', *PU, 'vbn', 'vbp', 'vdda', 'vdda', '1 unit: vbn reference'),
-    M(N, 'MNR', '1', '20', 'vbn', 'vbn', 'vss', 'vss', 'long narrow diode: r of every cell near 0.25 V'),
+    M(N, 'MNR', '2.5', '20', 'vbn', 'vbn', 'vss', 'vss', 'long diode: r of every cell near 0.15 V, which keeps the states under the ceilings of the sources into n1 and n2'),
     M(PL, 'MPCN', *PU, 'vcn', 'vbp', 'vdda', 'vdda', '1 unit: vcn reference'),
     M(N, 'MNCN1', '3', '10', 'vcm', 'vcm', 'vss', 'vss', 'lower diode of the vcn stack'),
     M(N, 'MNCN2', '1', '4', 'vcn', 'vcn', 'vcm', 'vss', 'upper diode of the vcn stack'),

@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l60 lab=vss}
-T {wide and short: q falls to about 0.15 V with 25 uA at the top of the range,\nand a small gate keeps the second pole of the q loop high} 1640 210 0 0 0.2 0.2 {}
+T {wide and short for the sink current at the top of the range;\na small gate keeps the second pole of the q loop high} 1640 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=CD W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 lab=d2z}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 2020 -130 0 1 {name=l69 lab=yr}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l72 lab=vss}
-T {follower; r = vbn - VGS, near 0.3 V, so that q stays above MQ's V_dsat at the top of the range} 2040 -90 0 0 0.2 0.2 {}
+T {follower; r = vbn - VGS, near 0.15 V} 2040 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MRS W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
