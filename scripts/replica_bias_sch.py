@@ -155,7 +155,7 @@ group('quarter replica cell', 800, 700, 7, [
     M(PL, 'P4CR2', '3.4', '2', 'd2r', 'p4r', 'vdda', 'vdda', 'second unit'),
     M(N, 'MOR1', '1.5', '20', 'outr', 'br', 'rr', 'vss', '2 units: output pair'),
     M(N, 'MOR2', '1.5', '20', 'outr', 'br', 'rr', 'vss', 'second unit'),
-    M(N, 'MRFR', '8', '4', 'yrr', 'vbn', 'rr', 'vss', 'R-node follower at vbn'),
+    M(N, 'MRFR', '32', '4', 'yrr', 'vbn', 'rr', 'vss', 'R-node follower at vbn, four times MRF for four times its bias, so rr equals r'),
     M(N, 'MRSR', '40', '2', 'rr', 'yrr', 'vss', 'vss', 'wide R-node sink'),
     M(PL, 'MPBF[3:0]', *PU, 'yrr', 'vbp', 'vdda', 'vdda', '4 units: 4x the main cells'),
     M(NL, 'CDR1', '18', '20', 'vss', 'd2z', 'vss', 'vss', 'compensation MOS caps'),
