@@ -51,7 +51,8 @@ missing, and the item stands in ``signoff/pending``.
        drains; pull-ups and pull-downs on every mirror gate; the filter is preset
        through a chain of about 10 µs.
      - ``pd`` at fast_hot, entered from the active state with IIN and I0 driven, from a
-       transient. The planted fault that restores the short is not built yet.
+       transient. The planted fault ``tests/cases/faults/pd_short.patch`` restores the
+       short and must fail ``pd_current``.
    * - R5
      - pfet_01v8 diodes over cascoded nfet copies leave no headroom at slow_cold.
      - medium

@@ -36,6 +36,7 @@ proc placed {} {
 # terminal records: net x y layer-of-strap
 set terminals {}
 set tap_columns {}
+set lowest 0.0
 
 proc terminal {net x y kind} {
     global terminals
@@ -100,6 +101,8 @@ proc mos {row name model w l d g s} {
     square metal1 $xc [expr {$yc - $sign * ($gate_inner + $pad / 2.0)}] $pad
 
     set cursor($row) [expr {$x0 + 2 * $hx + $stub + $gap}]
+    global lowest
+    set lowest [expr {min($lowest, $yc - $hy)}]
     if {$row eq "n"} {
         global tap_columns
         lappend tap_columns [expr {$cursor($row) - $gap / 2.0}]
@@ -136,6 +139,8 @@ proc resistor {row name l plus minus} {
     rect metal1 [expr {$xc - $pad / 2.0}] [expr {$y_bottom - $pad / 2.0}] [expr {$xside + $pad / 2.0}] [expr {$y_bottom + $pad / 2.0}]
     terminal $minus $xside $y_bottom $row
     set cursor($row) [expr {$x0 + 2 * $hx + 1.5 + $gap}]
+    global lowest
+    set lowest [expr {min($lowest, $yc - $hy)}]
 }
 
 proc tap_strip {kind x1 y1 x2 y2} {
@@ -168,7 +173,7 @@ proc ring {kind x1 y1 x2 y2} {
 
 # rows
 # The nfet row hangs from y = 0; the channel and the pfet row sit above it.
-set nets {vss exs r a b q d2 g d2z yr ol out vx pd pd_b io ex p4 oh vbn vbp vcn vcp vdda}
+set nets {vss exs r a b q d2 g ld d2z yr kb ol out vx pd pd_b io ex p4 oh vbn vbp vcn vcp vdda}
 set track_count [llength $nets]
 set index 0
 foreach net $nets {
@@ -184,10 +189,11 @@ set cursor(p) 1.5
 # nfet row
 # ME sits beside its exact copy M1; the loop units M4, M2, M3 and the output
 # pair follow in one group.
-mos n CY0 nfet_01v8_lvt 18 20 vss yr vss
 mos n CY1 nfet_01v8_lvt 18 20 vss yr vss
+mos n CY2 nfet_01v8_lvt 18 20 vss yr vss
 mos_parts 4 n MRS nfet_01v8 40 2 r yr vss
 mos n MRF nfet_01v8 8 4 yr vbn r
+mos n MKS nfet_01v8 8 4 kb vbn r
 mos n DY nfet_01v8 1 0.15 yr pd vss
 mos n SE nfet_01v8 1 0.15 ex pd_b exs
 mos n ME nfet_01v8 3 10 exs vx r
@@ -195,41 +201,44 @@ mos n M1 nfet_01v8 3 10 a a r
 mos n M4 nfet_01v8 3 10 p4 b r
 mos n M2 nfet_01v8 3 10 d2 a q
 mos n M3 nfet_01v8 3 10 b b q
-mos n MO0 nfet_01v8 3 10 ol b r
 mos n MO1 nfet_01v8 3 10 ol b r
-mos n MLB nfet_01v8 1.5 20 g b r
+mos n MO2 nfet_01v8 3 10 ol b r
+mos n MLD nfet_01v8 3 4 ld ld vss
+mos n MLB nfet_01v8 3 4 g ld vss
 mos n MLS nfet_01v8_lvt 10 0.5 vdda d2 g
-mos n MQ nfet_01v8 8 2 q g vss
+mos_parts 4 n MQ nfet_01v8 40 1 q g vss
 mos n DD nfet_01v8 1 0.15 d2 pd vss
-mos n KN nfet_01v8 10 1 out vcn ol
+mos_parts 8 n KN nfet_01v8_lvt 80 1 out b ol
 mos n CD nfet_01v8_lvt 18 20 vss d2z vss
-resistor n RZ 18.3 d2z d2
+resistor n RZ 20 d2z d2
 
 # pfet row
 # Each mirror pair is interleaved A B B A about its centre.
 mos p PBF pfet_01v8_lvt 10 6 yr vbp vdda
 mos p UX pfet_01v8 1 0.15 ex pd_b vdda
-mos p PA0 pfet_01v8_lvt 10 6 a ex vdda
-mos p PX0 pfet_01v8_lvt 10 6 ex ex vdda
-mos p PX1 pfet_01v8_lvt 10 6 ex ex vdda
 mos p PA1 pfet_01v8_lvt 10 6 a ex vdda
+mos p PX1 pfet_01v8_lvt 10 6 ex ex vdda
+mos p PX2 pfet_01v8_lvt 10 6 ex ex vdda
+mos p PA2 pfet_01v8_lvt 10 6 a ex vdda
 mos p PXO pfet_01v8_lvt 10 6 oh ex vdda
-mos p PIO pfet_01v8_lvt 10 6 oh io vdda
-mos p PB0 pfet_01v8_lvt 10 6 b io vdda
-mos p PI0 pfet_01v8_lvt 10 6 io io vdda
-mos p PI1 pfet_01v8_lvt 10 6 io io vdda
-mos p PB1 pfet_01v8_lvt 10 6 b io vdda
+mos_parts 4 p PIO pfet_01v8_lvt 40 4 oh io vdda
+mos_parts 4 p PB1 pfet_01v8_lvt 40 4 b io vdda
+mos_parts 4 p PI1 pfet_01v8_lvt 40 4 io io vdda
+mos_parts 4 p PI2 pfet_01v8_lvt 40 4 io io vdda
+mos_parts 4 p PB2 pfet_01v8_lvt 40 4 b io vdda
 mos p UI pfet_01v8 1 0.15 io pd_b vdda
-mos p P4C0 pfet_01v8_lvt 10 6 d2 p4 vdda
-mos p P40 pfet_01v8_lvt 10 6 p4 p4 vdda
-mos p P41 pfet_01v8_lvt 10 6 p4 p4 vdda
-mos p P4C1 pfet_01v8_lvt 10 6 d2 p4 vdda
+mos_parts 2 p P4C1 pfet_01v8_lvt 20 3 d2 p4 vdda
+mos_parts 2 p P41 pfet_01v8_lvt 20 3 p4 p4 vdda
+mos_parts 2 p P42 pfet_01v8_lvt 20 3 p4 p4 vdda
+mos_parts 2 p P4C2 pfet_01v8_lvt 20 3 d2 p4 vdda
+mos p P4D pfet_01v8_lvt 5 3 ld p4 vdda
 mos p U4 pfet_01v8 1 0.15 p4 pd_b vdda
-mos p KP pfet_01v8_lvt 10 1 out vcp oh
+mos p MKB pfet_01v8_lvt 1 10 kb kb vdda
+mos_parts 4 p KP pfet_01v8_lvt 40 1 out kb oh
 
 # extents
 set width [expr {max($cursor(n), $cursor(p)) - $gap + 1.5}]
-set n_bottom -23.5
+set n_bottom [expr {$lowest - 0.7}]
 set p_top [expr {$row_edge_p + 11.6}]
 
 # guard rings

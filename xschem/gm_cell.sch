@@ -253,31 +253,6 @@ C {devices/lab_pin.sym} 420 470 0 1 {name=l117 lab=d2}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l118 lab=pd}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l120 lab=vss}
-T {wire load estimates} 1200 500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 600 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 570 0 1 {name=l121 lab=r}
-C {devices/lab_pin.sym} 1200 630 0 1 {name=l122 lab=vss}
-C {devices/capa.sym} 1300 600 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 570 0 1 {name=l123 lab=q}
-C {devices/lab_pin.sym} 1300 630 0 1 {name=l124 lab=vss}
-C {devices/capa.sym} 1400 600 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 570 0 1 {name=l125 lab=a}
-C {devices/lab_pin.sym} 1400 630 0 1 {name=l126 lab=vss}
-C {devices/capa.sym} 1500 600 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 570 0 1 {name=l127 lab=b}
-C {devices/lab_pin.sym} 1500 630 0 1 {name=l128 lab=vss}
-C {devices/capa.sym} 1600 800 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 770 0 1 {name=l129 lab=ex}
-C {devices/lab_pin.sym} 1600 830 0 1 {name=l130 lab=vss}
-C {devices/capa.sym} 1700 600 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 570 0 1 {name=l131 lab=p4}
-C {devices/lab_pin.sym} 1700 630 0 1 {name=l132 lab=vss}
-C {devices/capa.sym} 1800 600 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 570 0 1 {name=l133 lab=d2}
-C {devices/lab_pin.sym} 1800 630 0 1 {name=l134 lab=vss}
-C {devices/capa.sym} 1900 600 0 0 {name=CW8 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1900 570 0 1 {name=l135 lab=out}
-C {devices/lab_pin.sym} 1900 630 0 1 {name=l136 lab=vss}
 T {cascode bias} 2800 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MKB W=1 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -310 0 1 {name=l140 lab=vdda}
@@ -291,9 +266,6 @@ C {devices/lab_pin.sym} 2780 -100 0 0 {name=l145 lab=vbn}
 C {devices/lab_pin.sym} 2820 -70 0 1 {name=l146 lab=r}
 C {devices/lab_pin.sym} 2820 -100 0 1 {name=l147 lab=vss}
 T {one bias unit like MRF; off in power-down with vbn} 2840 -90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 800 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 770 0 1 {name=l148 lab=kb}
-C {devices/lab_pin.sym} 2000 830 0 1 {name=l149 lab=vss}
 T {shifter bias} 3200 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -280 0 0 {name=P4D W=5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -310 0 1 {name=l150 lab=vdda}
@@ -307,6 +279,3 @@ C {devices/lab_pin.sym} 3180 -100 0 0 {name=l155 lab=ld}
 C {devices/lab_pin.sym} 3220 -70 0 1 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 3220 -100 0 1 {name=l157 lab=vss}
 T {diode for MLB, same size} 3240 -90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 800 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2100 770 0 1 {name=l158 lab=ld}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l159 lab=vss}
