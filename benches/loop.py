@@ -24,7 +24,11 @@ class LoopError(Exception):
 
 
 def insert_probe(netlist, subckt, drain, gate):
-    """Return the netlist with a probe between net `gate` and the gate of the device on (drain, gate)."""
+    """Return the netlist with a probe between net `gate` and the gates of the sink on (drain, gate).
+
+    A drawn sink comes out of the extraction as parallel parts, which share drain, gate and
+    source and are broken together. Devices on (drain, gate) with different sources fail.
+    """
     lines = netlist.replace("\n+", " ").split("\n")
     inside = False
     hits = []
@@ -40,14 +44,17 @@ def insert_probe(netlist, subckt, drain, gate):
             continue
         if inside and words[0][0] in "Xx" and len(words) > 5 and words[1] == drain and words[2] == gate:
             hits.append(index)
-    if len(hits) != 1:
-        raise LoopError(f"{subckt}: {len(hits)} devices with drain {drain} and gate {gate}, expected 1")
-    words = lines[hits[0]].split()
-    words[2] = gate + "_brk"
-    probe = [" ".join(words),
-             f"Vbrk {gate} {gate}_brk dc 0 ac {{vinj}}",
+    sources = {lines[index].split()[3] for index in hits}
+    if not hits or len(sources) != 1:
+        raise LoopError(f"{subckt}: {len(hits)} devices with drain {drain} and gate {gate} "
+                        f"on {len(sources)} sources, expected one sink")
+    for index in hits:
+        words = lines[index].split()
+        words[2] = gate + "_brk"
+        lines[index] = " ".join(words)
+    probe = [f"Vbrk {gate} {gate}_brk dc 0 ac {{vinj}}",
              f"Ibrk 0 {gate} dc 0 ac {{iinj}}"]
-    return "\n".join(lines[:hits[0]] + probe + lines[hits[0] + 1:])
+    return "\n".join(lines[:hits[0] + 1] + probe + lines[hits[0] + 1:])
 
 
 def loop_gain(v_driver, v_load, i_series, i_injected=1.0):

@@ -39,7 +39,6 @@ Ris i0s 0 50meg
 Xsearch vdds vdds vdds vdds vdds 0 pds pres prebs iins i0s iouts caiman_analog
 Vouts iouts ilds 0
 XMloads ilds ilds 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.nodeset v(xsearch.n1)=1.1 v(xsearch.n2)=1.1
 
 .control
 set num_threads=1

@@ -23,8 +23,6 @@ Xdut vdda vdda vdda vdda vdda 0 pd pre pre_b iin i0 iout caiman_analog
 Vout iout ild 0
 XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Start the states near V_pre: with the precharge open the loop has a second, railed solution.
-.nodeset v(xdut.n1)=1.1 v(xdut.n2)=1.1
 
 .control
 set num_threads=1

@@ -53,6 +53,47 @@ Replica R loop relaxing
    one unit of follower bias its R loop relaxed at about 12 kHz (±1.5 µA on the output).
    Its follower now takes four units.
 
+No operating point at slow_cold
+   With both output cascodes of the cell on the shared vcn and vcp lines, the operating
+   point at slow_cold did not converge from any start, and the transient fallback stopped
+   in a second state (r at 0.55 V, b at the rail). KN is now an lvt self-cascode on b and
+   KP takes its gate from a local line kb, so the cells no longer couple through those
+   lines.
+
+q loop positive at DC
+   With MQ's gate opened, the drain conductance of M2 closed a positive loop through q,
+   b, M4 and the long forcing mirror, so the loop bench read −180° at 1 µHz. A step into
+   the closed loop still settled. The forcing mirror P4, P4C is now W=20 L=3.
+
+Devices out at the top of the range
+   MQ (W=8 L=2) and the I0 units PB and PIO (W=10 L=6) left saturation at 10 to 20 µA.
+   MQ is now W=40 L=1 and the I0 units W=40 L=4.
+
+Shifter bias in triode
+   MLB on b and r left saturation once r rose, and a fixed bias from vbn slowed the cell
+   (ripple 0.9 to 2.4 dB). The shifter bias is now a quarter of Iz mirrored to vss.
+
+Mixed-flavour loop pair
+   An lvt pair on q lifts q by 0.12 V, but the two flavours' β differ and the identity
+   leaves a term in Ix (the cell alone −41.0 against −45.4 dB). Reverted.
+
+Node r raised to 0.3 V
+   The states then rose to 1.24 to 1.33 V, the filter read −31.7 dB THD and the top
+   crossing about 97 kHz. Node r went back near 0.15 V.
+
+Width of the kb diode
+   W=2 left PXO at its edge on the peaks (−31.7 dB), and W=0.6 and W=1.5 also lost THD
+   (−40.0 and −37.4 dB). W=1 is used.
+
+Compensation that slowed the cell
+   Three CD units bought q-loop margin but raised the ripple from 1.6 to 2.7 dB. The short
+   small-gate MQ gives the margin instead, with one CD unit.
+
+Replica R loop
+   The replica's R loop had 24° with no pole on yrr, and its follower sat 50 mV under the
+   cells' r, so qr collapsed first at the top of the range. CYR now sets the pole and
+   MRFR is W=32 L=4.
+
 The filter
 ----------
 
@@ -117,6 +158,20 @@ Tuning range at high I0
    cascodes into n1 and n2. The window between the two ends is the open item of the
    tuning rows, and slow_cold at 85 °C has no operating point yet.
 
+Preset that never filled
+   After a power-up the filter capacitor starts empty, and the narrow lvt link of the
+   preset chain (gate at ground, about 0.1 V of overdrive) acted as a 40 nA current
+   source, so vgf reached only 0.02 to 0.37 V in 60 µs. The preset is now a wide lvt
+   switch (W=10 L=0.5) in the vg well and a 0.44 MΩ res_high_po chain next to vgf. R·C
+   reads 6.8, 8.3 and 10.0 µs at fast_hot, typical and slow_cold, and vgf ends within
+   4.3 mV of vg at every corner.
+
+Search in the second state
+   At slow_cold the AC operating point of the I0 search in the tone, wake and startup
+   benches first landed in the cells' second state, which stopped I0 at 3.35 µA and left
+   the tone at −177.2°. The cells' fix (see "No operating point at slow_cold") removed
+   that state.
+
 Layout
 ------
 
@@ -166,6 +221,15 @@ Parameters in the control language
    ``.param`` values are not visible in ``.control``, and each analysis opens a new plot
    that hides the previous vectors. The declared range is passed with ``.csparam`` and the
    I0 search keeps its running value in shell variables.
+
+Truncated summary lines
+   ``signoff sim`` shortens its one-line summary, so the range generator read a cut
+   figure. ``scripts/i0_range.py`` now reads each bench's ``run.log`` and runs one case
+   at a time.
+
+A power-up by optran at slow_cold
+   A 10 µs ``optran`` ramp stopped ngspice at slow_cold in power-down, so the states
+   bench powers up by a transient from zero.
 
 Power against the budget
 ------------------------

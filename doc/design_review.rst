@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, from the
 requirements and the plan alone. Their findings R1 to R9 are kept below with the fix that
 the circuit carries and the bench or run that covers each one. A second reading of the
-plan added S1 and S2. Where a finding is not yet covered in full, the table says what is
-missing, and the item stands in ``signoff/pending``.
+plan added S1 and S2. The first cut was then run at every corner and read again, which
+gave C1 to C9, and the revision of the plan that followed was reviewed once more (T1 to
+T5). Where a finding is not yet covered in full, the table says what is missing, and the
+item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +92,91 @@ missing, and the item stands in ``signoff/pending``.
      - A preset chain of about 10 µs in power-down. The first preset (about 0.2 µs)
        showed exactly this fault: −189° and −1.6 dB on the tone after wake-up.
      - ``wake`` and ``tone`` with the 4 µA tone present and PD held 50 µs.
+   * - C1
+     - At slow_cold GM_a and GM_c rested in a second state (r near 0.55 V, q near
+       0.87 V, b at the rail, states near 1.3 V), and two transients that differed
+       only in a source held at zero ended at −177° and −164°.
+     - high
+     - The output cascodes of the cell share no bias line any more: KN is an lvt
+       self-cascode on b and KP takes a local line kb. With both on vcn and vcp the
+       operating point at slow_cold had no convergent solution and fell into the
+       railed state.
+     - ``states`` starts the analog level from every node at 0.3 V and at VDDA − 0.3 V
+       and prints the largest difference of n1 and n2 (0 mV at every corner);
+       ``startup``, ``startup_phase`` and ``function_tone_corners`` at every corner.
+       The AC benches keep their ``.nodeset``, because the power-up state of the
+       ``states`` bench was read with the replica filter charged.
+   * - C2
+     - After a supply ramp with PD held 50 µs, vgf sat at 0.16 V and the output carried
+       the input alone (−3.8°, the first run of the ``startup`` bench).
+     - high
+     - A preset that is linear from zero (T1).
+     - ``startup`` and ``startup_phase`` at every corner, from every node at zero.
+   * - T1
+     - The preset chain was a 40 nA current source at slow_cold while vgf sat far below
+       vg, so 22 pF gained about 0.08 V in 50 µs.
+     - high
+     - A wide lvt switch (W=10 L=0.5) in the vg well and a 0.44 MΩ res_high_po chain:
+       R·C of 6.8, 8.3 and 10.0 µs at fast_hot, typical and slow_cold. The spread of
+       the resistor and MIM corners is wider than the 8 to 10 µs window, so fast_hot
+       sits at 6.8 µs, which still averages the 100 kHz tone.
+     - ``startup`` with ``uic`` at every corner; the preset's time constant was read
+       from scratch decks while designing.
+   * - T2
+     - A dead filter settles too, so the ``startup`` figure alone passes it.
+     - high
+     - ``startup_phase`` reads the tone's phase from the same run as ``startup``.
+     - ``startup`` prints both; its post script has tests with a known phase, a swapped
+       sign and garbled records.
+   * - C3
+     - The top of the range sat where the cells compress, 94.1 kHz at slow_cold, 85 °C.
+     - high
+     - Wide I0 units (W=40 L=4), a short q sink (W=40 L=1) and a quarter of Iz as the
+       shifter's bias. The range is set by ``make i0-range`` from simulated crossings,
+       with 3% of f0 at each end (``runs/i0_range.txt``).
+     - ``tune`` at every corner and both temperatures; see ``signoff/pending`` for the
+       top at 85 °C.
+   * - T3
+     - In strong inversion the range needs 14.3:1, and 16:1 is reached at an ss/ff β
+       ratio of 1.12.
+     - medium
+     - The span that the simulated crossings give is printed by ``tune``. At ss, 85 °C
+       the crossing rises only as I0 to the power 0.43 near the top, which would need
+       about 21:1 for 144.2 kHz.
+     - ``tune_span``; the extrapolation is in ``signoff/pending``.
+   * - T4
+     - The I0 device's overdrive spans 5.35:1, so node q runs out at the top of the
+       range while r is held near 0.15 V.
+     - high
+     - Raising r to 0.3 V was tried and lifted the states to 1.24 to 1.33 V, which cost
+       THD and the top crossing, so r stays near 0.15 V. The sources into n1 and n2
+       (KT1 and KB on vcp) limit the top at ss, 85 °C.
+     - ``tune`` prints the least V_DS − V_dsat with its device at every corner and
+       temperature, at both ends of the range.
+   * - C4
+     - At typical the loop bench read the cell's q loop as positive at DC at the lowest
+       I0, so ``loop_stability`` had no value.
+     - high
+     - The cell was in its working state. The drain conductance of M2 closed a positive
+       loop through q, b, M4 and the long forcing mirror, which is now W=20 L=3, and the
+       q-loop zero resistors were set again.
+     - ``loop`` judges all three I0 points at every corner (least margin 55.8°).
+   * - C5
+     - On a clean clone ``make`` ran only the sequencer's synthesis.
+     - medium
+     - ``.DEFAULT_GOAL`` is ``all``, which builds the netlists, the sequencer, the clock
+       and the drawn cell, then runs the typical characterisation.
+     - A bare ``make`` on the clean clone of the last CI run.
+   * - C6
+     - The least V_DS − V_dsat could not be printed through xschem's bracketed names.
+     - medium
+     - Every device that a print needs is a plain instance.
+     - ``tune`` prints the least margin and its device at every corner.
+   * - C9
+     - The bench clock was 8,300 committed lines of PWL.
+     - low
+     - ``make clock`` writes ``build/clock.inc`` from ``scripts/write_clock.py``.
+     - A test checks the generator's edges and period.
    * - S1
      - The ripple limit binds the extracted core, but only a configuration of kind
        models exists, so a layout that lowers GM_c's mirror pole can pass

@@ -117,9 +117,17 @@ def test_probe_looks_inside_its_own_subcircuit():
     assert text.count("d_brk") == 2
 
 
-def test_probe_with_two_devices_fails():
+def test_probe_with_two_devices_on_other_sources_fails():
     with pytest.raises(loop.LoopError):
-        loop.insert_probe(CELL.replace(".ends", "Xtwin s d vss vss stage\n.ends"), "fvf", "s", "d")
+        loop.insert_probe(CELL.replace(".ends", "Xtwin s d other vss stage\n.ends"), "fvf", "s", "d")
+
+
+def test_probe_breaks_every_part_of_a_drawn_sink():
+    text = loop.insert_probe(CELL.replace(".ends", "Xpart s d vss vss stage\n.ends"), "fvf", "s", "d")
+    assert "Xsink s d_brk vss vss stage" in text
+    assert "Xpart s d_brk vss vss stage" in text
+    assert text.count("Vbrk d d_brk") == 1
+    assert "Xfollow d in s vss stage" in text
 
 
 # wrdata reading
