@@ -104,8 +104,8 @@ item stands in ``signoff/pending``.
      - ``states`` starts the analog level from every node at 0.3 V and at VDDA − 0.3 V
        and prints the largest difference of n1 and n2 (0 mV at every corner);
        ``startup``, ``startup_phase`` and ``function_tone_corners`` at every corner.
-       The AC benches keep their ``.nodeset``, because the power-up state of the
-       ``states`` bench was read with the replica filter charged.
+       The power-up from zero lands within 15 to 40 mV of that state, and no bench
+       sets a ``.nodeset`` any more.
    * - C2
      - After a supply ramp with PD held 50 µs, vgf sat at 0.16 V and the output carried
        the input alone (−3.8°, the first run of the ``startup`` bench).
