@@ -81,5 +81,9 @@ echo "ratio_w_pct = $&ratio_w_pct"
 echo "ratio_c_pct = $&ratio_c_pct"
 echo "ratio_a_pct = $&ratio_a_pct"
 echo "depth_pct = $&depth_pct"
+
+* output DC against the bias that reaches the pin
+let out_dc_pct = (i(vout)/i_pin - 1)*100
+echo "out_dc_pct = $&out_dc_pct"
 .endc
 .end

@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Summing mirrors: GM_b into node 2, GM_c as damping into node 2 and four copies into the sum, sum mirrored 1:2 into iout} 0 -560 0 0 0.4 0.4 {}
+T {Summing mirrors: GM_b into node 2, GM_c as damping into node 2 and four copies into the sum, sum mirrored 1:2 into iout} 0 -600 0 0 0.4 0.4 {}
 T {GM_c's reference NC sits with its node-2 copy and its four sum copies in one array.
-A pfet error ahead of NC scales the damping and the sum alike, so it leaves the all-pass depth alone.} 0 -520 0 0 0.25 0.25 {}
+A pfet error ahead of NC scales the damping and the sum alike, so it leaves the all-pass depth alone.
+The sum port is held one cascode below vcn, like ck and the input's node-2 copy, so every nfet copy
+that reaches node 2 or the sum works at the same drain voltage.} 0 -560 0 0 0.25 0.25 {}
 T {pins} -400 -440 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -380 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -380 -380 0 0 {name=p2 lab=vss}
@@ -23,123 +25,165 @@ T {GM_b into node 2} 0 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=PB[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=b_out}
-C {devices/lab_pin.sym} 20 -310 0 1 {name=l3 lab=b_out}
+C {devices/lab_pin.sym} 20 -310 0 1 {name=l3 lab=pbx}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l4 lab=vdda}
-T {pfet mirror unit, two units} 40 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=PBC[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=vdda}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=b_out}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=bk}
+T {pfet mirror unit, 60 um2 for matching} 40 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=KPB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=pbx}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vcp}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=b_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdda}
-T {1:1 copy} 40 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=KB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l9 lab=bk}
-C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 lab=vcp}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=n2}
+T {cascoded diode: PB sees the drain voltage of PBC} 40 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=PBC[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l9 lab=vdda}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 lab=b_out}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=bk}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=vdda}
-T {cascode: node 2 must stay lossless} 40 -50 0 0 0.2 0.2 {}
-T {GM_c reference and copies} 400 -440 0 0 0.3 0.3 {}
+T {1:1 copy} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=KB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l13 lab=bk}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=vcp}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=n2}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=vdda}
+T {cascode: node 2 must stay lossless} 40 90 0 0 0.2 0.2 {}
+T {GM_c turn-round} 400 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=PC[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -370 0 1 {name=l13 lab=vdda}
-C {devices/lab_pin.sym} 380 -340 0 0 {name=l14 lab=c_out}
-C {devices/lab_pin.sym} 420 -310 0 1 {name=l15 lab=c_out}
-C {devices/lab_pin.sym} 420 -340 0 1 {name=l16 lab=vdda}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l17 lab=vdda}
+C {devices/lab_pin.sym} 380 -340 0 0 {name=l18 lab=c_out}
+C {devices/lab_pin.sym} 420 -310 0 1 {name=l19 lab=pcx}
+C {devices/lab_pin.sym} 420 -340 0 1 {name=l20 lab=vdda}
 T {takes GM_c's raw output} 440 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=PCC[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l17 lab=vdda}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 lab=c_out}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l19 lab=nc}
-C {devices/lab_pin.sym} 420 -200 0 1 {name=l20 lab=vdda}
-T {turn-round into the nfet array} 440 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=NC W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 lab=nc}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=nc}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=KPC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l21 lab=pcx}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=vcp}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l23 lab=c_out}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l24 lab=vdda}
+T {Cascoded diode: PC and PCC see the same drain voltage,
+so the sum's DC copy of GM_c tracks I_T.} 440 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=PCC[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=l25 lab=vdda}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l26 lab=c_out}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l27 lab=pccx}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=l28 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 80 0 0 {name=KPCC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l29 lab=pccx}
+C {devices/lab_pin.sym} 380 80 0 0 {name=l30 lab=vcp}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l31 lab=nc}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l32 lab=vdda}
+T {nfet array, one common centroid with dummies} 800 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=NC W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l33 lab=nc}
+C {devices/lab_pin.sym} 780 -340 0 0 {name=l34 lab=nc}
+C {devices/lab_pin.sym} 820 -310 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 820 -340 0 1 {name=l36 lab=vss}
 T {Array unit W=6 L=4: short, so the array pole stays above 10 MHz.
-With W=6 L=20 it sat near 1.4 MHz and peaked the response.} 440 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=NN2 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l25 lab=ck}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=nc}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l28 lab=vss}
-T {damping copy into node 2} 440 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=KC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 1 {name=l29 lab=n2}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l30 lab=vcn}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l31 lab=ck}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l32 lab=vss}
-T {cascode} 440 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=NS1 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 320 0 1 {name=l33 lab=sum}
-C {devices/lab_pin.sym} 380 350 0 0 {name=l34 lab=nc}
-C {devices/lab_pin.sym} 420 380 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 420 350 0 1 {name=l36 lab=vss}
-T {2/w = 8 at half scale: four copies} 440 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=NS2 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 470 0 1 {name=l104 lab=sum}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l105 lab=nc}
-C {devices/lab_pin.sym} 420 530 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 420 500 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=NS3 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 620 0 1 {name=l108 lab=sum}
-C {devices/lab_pin.sym} 380 650 0 0 {name=l109 lab=nc}
-C {devices/lab_pin.sym} 420 680 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 420 650 0 1 {name=l111 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=NS4 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l112 lab=sum}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l113 lab=nc}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l115 lab=vss}
-T {sum and output} 800 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -340 0 0 {name=PS[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=l37 lab=vdda}
-C {devices/lab_pin.sym} 780 -340 0 0 {name=l38 lab=sum}
-C {devices/lab_pin.sym} 820 -310 0 1 {name=l39 lab=sum}
-C {devices/lab_pin.sym} 820 -340 0 1 {name=l40 lab=vdda}
-T {sum diode, half scale} 840 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=PO[3:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -230 0 1 {name=l41 lab=vdda}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l42 lab=sum}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l43 lab=iout}
-C {devices/lab_pin.sym} 820 -200 0 1 {name=l44 lab=vdda}
-T {1:2 into the demodulator input} 840 -190 0 0 0.2 0.2 {}
-T {power-down clamps} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=UB W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l45 lab=vdda}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l46 lab=pd_b}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l47 lab=b_out}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l48 lab=vdda}
-T {minimum pull-ups} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=UC W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 320 0 1 {name=l49 lab=vdda}
-C {devices/lab_pin.sym} -20 350 0 0 {name=l50 lab=pd_b}
-C {devices/lab_pin.sym} 20 380 0 1 {name=l51 lab=c_out}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l52 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=US W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l53 lab=vdda}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l54 lab=pd_b}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l55 lab=sum}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l56 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=DC W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l57 lab=nc}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l58 lab=pd}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l60 lab=vss}
-T {minimum pull-down} 840 10 0 0 0.2 0.2 {}
-T {wire load estimates} 800 200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 300 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l61 lab=sum}
-C {devices/lab_pin.sym} 800 330 0 1 {name=l62 lab=vss}
-C {devices/capa.sym} 900 300 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 270 0 1 {name=l63 lab=nc}
-C {devices/lab_pin.sym} 900 330 0 1 {name=l64 lab=vss}
-C {devices/capa.sym} 1000 300 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l65 lab=b_out}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l66 lab=vss}
-C {devices/capa.sym} 1100 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 270 0 1 {name=l67 lab=c_out}
-C {devices/lab_pin.sym} 1100 330 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} 1200 300 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l69 lab=iout}
-C {devices/lab_pin.sym} 1200 330 0 1 {name=l70 lab=vss}
+With W=6 L=20 it sat near 1.4 MHz and peaked the response.} 840 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=NN2 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -230 0 1 {name=l37 lab=ck}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l38 lab=nc}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=l40 lab=vss}
+T {damping copy into node 2} 840 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=KC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -90 0 1 {name=l41 lab=n2}
+C {devices/lab_pin.sym} 780 -60 0 0 {name=l42 lab=vcn}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l43 lab=ck}
+C {devices/lab_pin.sym} 820 -60 0 1 {name=l44 lab=vss}
+T {cascode} 840 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=NS1 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 50 0 1 {name=l45 lab=sum}
+C {devices/lab_pin.sym} 780 80 0 0 {name=l46 lab=nc}
+C {devices/lab_pin.sym} 820 110 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 820 80 0 1 {name=l48 lab=vss}
+T {2/w = 8 at half scale: four copies} 840 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=NS2 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 190 0 1 {name=l49 lab=sum}
+C {devices/lab_pin.sym} 780 220 0 0 {name=l50 lab=nc}
+C {devices/lab_pin.sym} 820 250 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 820 220 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 360 0 0 {name=NS3 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l53 lab=sum}
+C {devices/lab_pin.sym} 780 360 0 0 {name=l54 lab=nc}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 820 360 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=NS4 W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l57 lab=sum}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=nc}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 820 500 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=KS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 610 0 1 {name=l61 lab=sd}
+C {devices/lab_pin.sym} 780 640 0 0 {name=l62 lab=vcn}
+C {devices/lab_pin.sym} 820 670 0 1 {name=l63 lab=sum}
+C {devices/lab_pin.sym} 820 640 0 1 {name=l64 lab=vss}
+T {Sum cascode, the size of KC: it holds the sum port near ck and carries half the output.} 840 650 0 0 0.2 0.2 {}
+T {sum and output} 1200 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -340 0 0 {name=PS[1:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -370 0 1 {name=l65 lab=vdda}
+C {devices/lab_pin.sym} 1180 -340 0 0 {name=l66 lab=sd}
+C {devices/lab_pin.sym} 1220 -310 0 1 {name=l67 lab=psx}
+C {devices/lab_pin.sym} 1220 -340 0 1 {name=l68 lab=vdda}
+T {sum diode, half scale} 1240 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=KPS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l69 lab=psx}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l70 lab=vcp}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l71 lab=sd}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l72 lab=vdda}
+T {one cascode unit for each 5 uA} 1240 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -60 0 0 {name=PO[3:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l73 lab=vdda}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l74 lab=sd}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l75 lab=pox}
+C {devices/lab_pin.sym} 1220 -60 0 1 {name=l76 lab=vdda}
+T {1:2 into the demodulator input} 1240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 80 0 0 {name=KPO[1:0] W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l77 lab=pox}
+C {devices/lab_pin.sym} 1180 80 0 0 {name=l78 lab=vcp}
+C {devices/lab_pin.sym} 1220 110 0 1 {name=l79 lab=iout}
+C {devices/lab_pin.sym} 1220 80 0 1 {name=l80 lab=vdda}
+T {output cascode, two units} 1240 90 0 0 0.2 0.2 {}
+T {power-down clamps} 0 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=UB W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l81 lab=vdda}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l82 lab=pd_b}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l83 lab=b_out}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l84 lab=vdda}
+T {minimum pull-ups} 40 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=UC W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l85 lab=vdda}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l86 lab=pd_b}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l87 lab=c_out}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l88 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=US W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l89 lab=vdda}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l90 lab=pd_b}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l91 lab=sd}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l92 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=DC W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l93 lab=nc}
+C {devices/lab_pin.sym} 380 360 0 0 {name=l94 lab=pd}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 420 360 0 1 {name=l96 lab=vss}
+T {minimum pull-down} 440 370 0 0 0.2 0.2 {}
+T {wire load estimates} 1200 260 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1200 360 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l97 lab=sum}
+C {devices/lab_pin.sym} 1200 390 0 1 {name=l98 lab=vss}
+C {devices/capa.sym} 1300 360 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l99 lab=nc}
+C {devices/lab_pin.sym} 1300 390 0 1 {name=l100 lab=vss}
+C {devices/capa.sym} 1400 360 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=l101 lab=b_out}
+C {devices/lab_pin.sym} 1400 390 0 1 {name=l102 lab=vss}
+C {devices/capa.sym} 1500 360 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1500 330 0 1 {name=l103 lab=c_out}
+C {devices/lab_pin.sym} 1500 390 0 1 {name=l104 lab=vss}
+C {devices/capa.sym} 1600 360 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1600 330 0 1 {name=l105 lab=iout}
+C {devices/lab_pin.sym} 1600 390 0 1 {name=l106 lab=vss}
+C {devices/capa.sym} 1700 360 0 0 {name=CW6 m=1 value=15f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 330 0 1 {name=l107 lab=sd}
+C {devices/lab_pin.sym} 1700 390 0 1 {name=l108 lab=vss}
+C {devices/capa.sym} 1800 360 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1800 330 0 1 {name=l109 lab=ck}
+C {devices/lab_pin.sym} 1800 390 0 1 {name=l110 lab=vss}
