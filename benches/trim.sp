@@ -71,8 +71,11 @@ op
 let i_pin = 10e-6 - v(iin)/1e6
 let i_n2 = @m.xdut.xin.xmn.msky130_fd_pr__nfet_01v8[id]
 let i_sum = @m.xdut.xin.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xms2.msky130_fd_pr__nfet_01v8[id]
-let i_ref = @m.xdut.xcore.xsum.xnn2.msky130_fd_pr__nfet_01v8[id]
-let i_copies = @m.xdut.xcore.xsum.xns1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns4.msky130_fd_pr__nfet_01v8[id]
+let i_ref = @m.xdut.xcore.xsum.xnn2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xnn2b.msky130_fd_pr__nfet_01v8[id]
+let i_copies = @m.xdut.xcore.xsum.xns1a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns1b.msky130_fd_pr__nfet_01v8[id]
+let i_copies = i_copies + @m.xdut.xcore.xsum.xns2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns2b.msky130_fd_pr__nfet_01v8[id]
+let i_copies = i_copies + @m.xdut.xcore.xsum.xns3a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns3b.msky130_fd_pr__nfet_01v8[id]
+let i_copies = i_copies + @m.xdut.xcore.xsum.xns4a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns4b.msky130_fd_pr__nfet_01v8[id]
 let ratio_w_pct = (4*i_n2/i_pin - 1)*100
 let ratio_c_pct = (i_copies/(4*i_ref) - 1)*100
 let ratio_a_pct = (2*i_sum/i_pin - 1)*100
