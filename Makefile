@@ -11,6 +11,7 @@ JOBS ?= $(shell nproc)
 .DEFAULT_GOAL := all
 
 include mk/wake_seq.mk
+include mk/layout.mk
 
 .PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300
 
