@@ -40,7 +40,8 @@ $(LAYOUT)/sum_mirror_pex.spice $(LAYOUT)/sum_mirror_lvs_layout.spice &: $(LAYOUT
 layout-lvs: layout $(LAYOUT)/sum_mirror_lvs_layout.spice
 	cd $(LAYOUT) && PDK_ROOT=$(PDK_ROOT) netgen -batch lvs "sum_mirror_lvs_layout.spice sum_mirror" \
 	  "sum_mirror_schematic.spice sum_mirror" ../../layout/lvs_setup.tcl lvs.out > netgen.log 2>&1
-	grep -q 'Circuits match uniquely' $(LAYOUT)/netgen.log
+	grep -q 'Circuits match uniquely' $(LAYOUT)/lvs.out
+	! grep -q 'Property errors were found' $(LAYOUT)/lvs.out
 	@echo "sum_mirror: layout matches the schematic"
 
 layout-pex: $(LAYOUT)/sum_mirror_pex.spice
