@@ -1,6 +1,7 @@
 * trim: I0 searched for a 100 kHz crossing, then the crossing and the ripple
 .include ../spice/caiman_analog.spice
 .include i0_range.inc
+.include sum_copy.inc
 
 * supplies and controls
 Vdd vdda 0 {vdd}
@@ -64,29 +65,43 @@ echo "f180_khz = $&f180_khz"
 echo "ripple_db = $&ripple_db"
 echo "i0_ua = $&i0_ua"
 
-* depth ratios at the operating point, each against its nominal
+* depth ratios, each against its nominal
 * w: node-2 copy over the input (1/4), c: each sum copy of GM_c over its node-2 copy (1),
 * a: the input's sum copy over the input (1/2); the depth 2 w c / a is 1 when all hold
+* w and a are read at the operating point. c is read on the sum_mirror fixture, through
+* its ports, because a drawn block's devices are renumbered and cannot be probed.
 op
 let i_pin = 10e-6 - v(iin)/1e6
 let i_n2 = @m.xdut.xin.xmn.msky130_fd_pr__nfet_01v8[id]
 let i_sum = @m.xdut.xin.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xms2.msky130_fd_pr__nfet_01v8[id]
-let i_ref = @m.xdut.xcore.xsum.xnn2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xnn2b.msky130_fd_pr__nfet_01v8[id]
-let i_copies = @m.xdut.xcore.xsum.xns1a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns1b.msky130_fd_pr__nfet_01v8[id]
-let i_copies = i_copies + @m.xdut.xcore.xsum.xns2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns2b.msky130_fd_pr__nfet_01v8[id]
-let i_copies = i_copies + @m.xdut.xcore.xsum.xns3a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns3b.msky130_fd_pr__nfet_01v8[id]
-let i_copies = i_copies + @m.xdut.xcore.xsum.xns4a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsum.xns4b.msky130_fd_pr__nfet_01v8[id]
 let ratio_w_pct = (4*i_n2/i_pin - 1)*100
-let ratio_c_pct = (i_copies/(4*i_ref) - 1)*100
 let ratio_a_pct = (2*i_sum/i_pin - 1)*100
-let depth_pct = ((4*i_n2/i_pin)*(i_copies/(4*i_ref))/(2*i_sum/i_pin) - 1)*100
+let out_dc_pct = (i(vout)/i_pin - 1)*100
 echo "ratio_w_pct = $&ratio_w_pct"
-echo "ratio_c_pct = $&ratio_c_pct"
 echo "ratio_a_pct = $&ratio_a_pct"
-echo "depth_pct = $&depth_pct"
+set ratio_w = "$&ratio_w_pct"
+set ratio_a = "$&ratio_a_pct"
 
 * output DC against the bias that reaches the pin
-let out_dc_pct = (i(vout)/i_pin - 1)*100
 echo "out_dc_pct = $&out_dc_pct"
+
+* Copy ratio c of the fixture in sum_copy.inc, from small-signal currents at 1 kHz. The
+* damping copy reaches iout through the sum cascode and the output mirror, so the gain
+* from the sum port to iout is measured apart and divided out. Each analysis opens a new
+* plot, so results are kept as shell variables.
+alter @ic_s[acmag] = 1
+ac lin 1 1k 1k
+let copy_node2 = mag(i(vn2_s))
+let copy_out = mag(i(vout_s))
+set copy_from_c_node2 = "$&copy_node2"
+set copy_from_c_out = "$&copy_out"
+alter @ic_s[acmag] = 0
+alter @itest_s[acmag] = 1
+ac lin 1 1k 1k
+let copy_out = mag(i(vout_s))
+let ratio_c_pct = ($copy_from_c_out/(4*$copy_from_c_node2*copy_out) - 1)*100
+let depth_pct = ((1 + $ratio_w/100)*(1 + ratio_c_pct/100)/(1 + $ratio_a/100) - 1)*100
+echo "ratio_c_pct = $&ratio_c_pct"
+echo "depth_pct = $&depth_pct"
 .endc
 .end

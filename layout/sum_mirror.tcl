@@ -30,9 +30,15 @@ set rows {
   B up down {
     {{KPB p101 pbx b_out vcp} {KB p101 bk n2 vcp} {KPC p101 pcx c_out vcp}
      {KPCC p101 pccx nc vcp} {KPS p101 psx sd vcp} {KPO1 p101 pox iout vcp}
-     {KPO2 p101 pox iout vcp} {DB0 p106 vdda vdda vdda} {PO1 p106 vdda pox sd}
-     {PS1 p106 vdda psx sd} {PO2 p106 vdda pox sd} {PO3 p106 vdda pox sd}
-     {PS2 p106 vdda psx sd} {PO4 p106 vdda pox sd} {DB1 p106 vdda vdda vdda}}
+     {KPO2 p101 pox iout vcp}}
+  }
+  F1 up up {
+    {{DF0 p106 vdda vdda vdda} {PO1 p106 vdda pox sd} {PS1 p106 vdda psx sd}
+     {PO2 p106 vdda pox sd} {DF1 p106 vdda vdda vdda}}
+  }
+  F2 down down {
+    {{DF2 p106 vdda vdda vdda} {PO3 p106 vdda pox sd} {PS2 p106 vdda psx sd}
+     {PO4 p106 vdda pox sd} {DF3 p106 vdda vdda vdda}}
   }
   C1 up up {
     {{DC0 n34 vss vss vss} {NS1A n34 vss sum nc} {NS2A n34 vss sum nc} {NCA n34 vss nc nc}
@@ -52,6 +58,8 @@ set rows {
 }
 set rail(A) vdda
 set rail(B) vdda
+set rail(F1) vdda
+set rail(F2) vdda
 set rail(C1) vss
 set rail(C2) vss
 set rail(D) vss
@@ -102,7 +110,11 @@ foreach {row sd gate groups} $rows {
   }
 }
 
-# vertical plan: channel, row, channel, ... with the array rows C1 and C2 abutted
+# The rail's track goes between b_out and c_out, which would otherwise run side by side
+# along row A.
+set tracks(A:down) {b_out vdda c_out}
+
+# vertical plan: channel, row, channel, ... with the two-row centroids (F1 F2, C1 C2) abutted
 set pitch 130
 set margin 200
 set y 0
@@ -114,14 +126,14 @@ foreach {row sd gate groups} $rows {
   foreach side {up down} {
     if {![info exists tracks($row:$side)]} {set tracks($row:$side) {}}
   }
-  if {$row ne "C2"} {
+  if {$row ni {C2 F2}} {
     set count [llength $tracks($row:up)]
     set base($row:up) [expr {$y - $margin - ($count - 1) * $pitch}]
     set y [expr {$y - 2 * $margin - $count * $pitch}]
   }
   set centre($row) [expr {$y - $half($row)}]
   set y [expr {$y - 2 * $half($row)}]
-  if {$row ne "C1"} {
+  if {$row ni {C1 F1}} {
     set count [llength $tracks($row:down)]
     set base($row:down) [expr {$y - $margin - ($count - 1) * $pitch}]
     set y [expr {$y - 2 * $margin - $count * $pitch}]
