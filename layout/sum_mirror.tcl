@@ -8,7 +8,7 @@ drc off
 load sum_mirror
 
 # device units: kit generator, terminal offsets from the unit's centre
-set kind(n34) {sky130_fd_pr__nfet_01v8 3 4}
+set kind(n33) {sky130_fd_pr__nfet_01v8 3 3}
 set kind(n101) {sky130_fd_pr__nfet_01v8 10 1}
 set kind(nsw) {sky130_fd_pr__nfet_01v8 1 0.15}
 set kind(p352) {sky130_fd_pr__pfet_01v8_lvt 3.5 2}
@@ -41,12 +41,12 @@ set rows {
      {PO4 p106 vdda pox sd} {DF3 p106 vdda vdda vdda}}
   }
   C1 up up {
-    {{DC0 n34 vss vss vss} {NS1A n34 vss sum nc} {NS2A n34 vss sum nc} {NCA n34 vss nc nc}
-     {NN2A n34 vss ck nc} {NS3A n34 vss sum nc} {NS4A n34 vss sum nc} {DC1 n34 vss vss vss}}
+    {{DC0 n33 vss vss vss} {NS1A n33 vss sum nc} {NS2A n33 vss sum nc} {NCA n33 vss nc nc}
+     {NN2A n33 vss ck nc} {NS3A n33 vss sum nc} {NS4A n33 vss sum nc} {DC1 n33 vss vss vss}}
   }
   C2 down down {
-    {{DC2 n34 vss vss vss} {NS4B n34 vss sum nc} {NS3B n34 vss sum nc} {NN2B n34 vss ck nc}
-     {NCB n34 vss nc nc} {NS2B n34 vss sum nc} {NS1B n34 vss sum nc} {DC3 n34 vss vss vss}}
+    {{DC2 n33 vss vss vss} {NS4B n33 vss sum nc} {NS3B n33 vss sum nc} {NN2B n33 vss ck nc}
+     {NCB n33 vss nc nc} {NS2B n33 vss sum nc} {NS1B n33 vss sum nc} {DC3 n33 vss vss vss}}
   }
   D up down {
     {{KC n101 ck n2 vcn} {KS n101 sum sd vcn}}

@@ -72,24 +72,25 @@ C {devices/lab_pin.sym} 380 80 0 0 {name=l30 lab=vcp}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l31 lab=nc}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l32 lab=vdda}
 T {nfet array, one common centroid with dummies} 800 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=NCA W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=NCA W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l33a lab=nc}
 C {devices/lab_pin.sym} 780 -340 0 0 {name=l34a lab=nc}
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l35a lab=vss}
 C {devices/lab_pin.sym} 820 -340 0 1 {name=l36a lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -340 0 0 {name=NCB W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -340 0 0 {name=NCB W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l33b lab=nc}
 C {devices/lab_pin.sym} 980 -340 0 0 {name=l34b lab=nc}
 C {devices/lab_pin.sym} 1020 -310 0 1 {name=l35b lab=vss}
 C {devices/lab_pin.sym} 1020 -340 0 1 {name=l36b lab=vss}
-T {Each copy is two W=3 L=4 halves, so the drawn array can be a common centroid.
-Short units keep the array pole above 10 MHz; W=6 L=20 put it near 1.4 MHz and peaked the response.} 1040 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=NN2A W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Each copy is two W=3 L=3 halves, so the drawn array can be a common centroid.
+Short units keep the array pole high: its delay is part of the damping loop, and W=6 L=20
+put a pole near 1.4 MHz that peaked the response.} 1040 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=NN2A W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l37a lab=ck}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l38a lab=nc}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l39a lab=vss}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l40a lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=NN2B W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=NN2B W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l37b lab=ck}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l38b lab=nc}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l39b lab=vss}
@@ -101,43 +102,43 @@ C {devices/lab_pin.sym} 780 -60 0 0 {name=l42 lab=vcn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l43 lab=ck}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l44 lab=vss}
 T {cascode} 840 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=NS1A W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=NS1A W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l45a lab=sum}
 C {devices/lab_pin.sym} 780 80 0 0 {name=l46a lab=nc}
 C {devices/lab_pin.sym} 820 110 0 1 {name=l47a lab=vss}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l48a lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 80 0 0 {name=NS1B W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 80 0 0 {name=NS1B W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 50 0 1 {name=l45b lab=sum}
 C {devices/lab_pin.sym} 980 80 0 0 {name=l46b lab=nc}
 C {devices/lab_pin.sym} 1020 110 0 1 {name=l47b lab=vss}
 C {devices/lab_pin.sym} 1020 80 0 1 {name=l48b lab=vss}
 T {2/w = 8 at half scale: four copies} 1040 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=NS2A W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=NS2A W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 190 0 1 {name=l49a lab=sum}
 C {devices/lab_pin.sym} 780 220 0 0 {name=l50a lab=nc}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l51a lab=vss}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l52a lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=NS2B W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=NS2B W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 190 0 1 {name=l49b lab=sum}
 C {devices/lab_pin.sym} 980 220 0 0 {name=l50b lab=nc}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l51b lab=vss}
 C {devices/lab_pin.sym} 1020 220 0 1 {name=l52b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 360 0 0 {name=NS3A W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 360 0 0 {name=NS3A W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l53a lab=sum}
 C {devices/lab_pin.sym} 780 360 0 0 {name=l54a lab=nc}
 C {devices/lab_pin.sym} 820 390 0 1 {name=l55a lab=vss}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l56a lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 0 {name=NS3B W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 0 {name=NS3B W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l53b lab=sum}
 C {devices/lab_pin.sym} 980 360 0 0 {name=l54b lab=nc}
 C {devices/lab_pin.sym} 1020 390 0 1 {name=l55b lab=vss}
 C {devices/lab_pin.sym} 1020 360 0 1 {name=l56b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=NS4A W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=NS4A W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l57a lab=sum}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l58a lab=nc}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l59a lab=vss}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l60a lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=NS4B W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=NS4B W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l57b lab=sum}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l58b lab=nc}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l59b lab=vss}
