@@ -7,7 +7,10 @@ snap internal
 drc off
 load sum_mirror
 
-# device units: kit generator, terminal offsets from the unit's centre
+# device units: kit generator, W and L in um
+# Terminal offsets below follow the generator's geometry for nf=1 with a guard ring:
+# source and drain strips at l/2 + 29 from the centre, gate bars at w/2 + 55, ring bars
+# at w/2 + 157 (nfet) or w/2 + 166 (pfet), ring sides at l/2 + 143.
 set kind(n33) {sky130_fd_pr__nfet_01v8 3 3}
 set kind(n101) {sky130_fd_pr__nfet_01v8 10 1}
 set kind(nsw) {sky130_fd_pr__nfet_01v8 1 0.15}
@@ -72,7 +75,7 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# via1 on a vertical strip (source, drain, ring side) or on a horizontal gate bar
+# via1 on a vertical strip (source, drain) or on a horizontal bar (gate, ring)
 proc via1 {x y {bar 0}} {
   if {$bar} {set ax 32; set ay 26} else {set ax 26; set ay 32}
   rect metal1 [expr {$x-$ax}] [expr {$y-$ay}] [expr {$x+$ax}] [expr {$y+$ay}]
@@ -118,7 +121,6 @@ set tracks(A:down) {b_out vdda c_out}
 set pitch 130
 set margin 200
 set y 0
-set order {}
 foreach {row sd gate groups} $rows {
   set first [lindex [lindex [lindex $groups 0] 0] 1]
   lassign $kind($first) model width length
@@ -167,7 +169,6 @@ foreach {row sd gate groups} $rows {
       # collide at the corners.
       magic::gencell sky130::$model $name w $width l $length nf 1 guard 1 \
           viagb 100 viagt 100 viagl 0 viagr 0
-
 
       # ring tap of the group, on the left end of its bar
       if {$first} {
@@ -232,13 +233,11 @@ foreach key [array names hits] {
   via2 $strap($net) $ty
   lappend ends($net) $ty
 }
-set top 0
 foreach net $nets {
   set ys [lsort -integer $ends($net)]
   set low [expr {[lindex $ys 0] - 37}]
   set high [expr {[lindex $ys end] + 37}]
   stub $strap($net) $low $high 28
-  set top [expr {max($top, $high)}]
   set span($net) [list $low $high]
 }
 
