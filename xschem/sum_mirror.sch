@@ -66,11 +66,13 @@ C {devices/lab_pin.sym} 420 -90 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l26 lab=c_out}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l27 lab=pccx}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l28 lab=vdda}
+T {1:1 copy into the nfet array} 440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 80 0 0 {name=KPCC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l29 lab=pccx}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l30 lab=vcp}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l31 lab=nc}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l32 lab=vdda}
+T {cascode, the size of KPC} 440 90 0 0 0.2 0.2 {}
 T {nfet array, one common centroid with dummies} 800 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=NCA W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l33a lab=nc}
