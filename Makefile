@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 include mk/wake_seq.mk
 include mk/layout.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300
+.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings
 
 all: netlists wake_seq clock layout characterise
 
@@ -59,3 +59,12 @@ spread300: netlists
 	mkdir -p runs
 	echo '# make spread300: signoff sim signoff/caiman_phase.toml fixed --corner typical --samples 300' > runs/fixed_300.txt
 	signoff sim signoff/caiman_phase.toml fixed --corner typical --samples 300 | tee -a runs/fixed_300.txt
+
+# least V_DS - V_dsat at both ends of the range, slow and hot corners included
+headroom: netlists
+	mkdir -p runs
+	echo '# make headroom: signoff sim signoff/caiman_phase.toml headroom --schematic --corner typical,slow_cold,fast_hot --at temp=-40,85' > runs/headroom.txt
+	signoff sim signoff/caiman_phase.toml headroom --schematic --corner typical,slow_cold,fast_hot --at temp=-40,85 --out build/headroom | tee -a runs/headroom.txt
+	for log in build/headroom/spec/headroom/*/run.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^least headroom' $$log | tr '\n' ' ')"; \
+	done | tee -a runs/headroom.txt

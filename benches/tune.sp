@@ -34,49 +34,6 @@ set i0_hi = "$&i0_hi"
 alterparam i0set = $i0_lo
 reset
 op
-* least V_DS - V_dsat over the cells and the replica cell, with its device
-let hmin = 10
-set hdev = none
-foreach c a b c
-  foreach d me m1 m2 m3 m4 mo1 mo2 mlb mq mrf mrs mks
-    let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-    if h < hmin
-      let hmin = h
-      set hdev = "gm_$c $d"
-    end
-  end
-  foreach d kn mls
-    let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    if h < hmin
-      let hmin = h
-      set hdev = "gm_$c $d"
-    end
-  end
-  foreach d px1 px2 pa1 pa2 pi1 pi2 pb1 pb2 p41 p42 p4c1 p4c2 pbf pxo pio kp mkb
-    let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if h < hmin
-      let hmin = h
-      set hdev = "gm_$c $d"
-    end
-  end
-end
-foreach d m1r m2r m3r m4r mor1 mor2 mlbr mqr mrfr mrsr
-  let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-  if h < hmin
-    let hmin = h
-    set hdev = "replica $d"
-  end
-end
-foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2
-  let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if h < hmin
-    let hmin = h
-    set hdev = "replica $d"
-  end
-end
-let headroom_lo_mv = hmin*1e3
-echo "least headroom at the bottom of the range: $hdev"
-echo "headroom_lo_mv = $&headroom_lo_mv"
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(i(vout))
 meas ac flo when phase=-180
@@ -87,49 +44,6 @@ echo "f180_lo_khz = $&f180_lo_khz"
 alterparam i0set = $i0_hi
 reset
 op
-* least V_DS - V_dsat over the cells and the replica cell, with its device
-let hmin = 10
-set hdev = none
-foreach c a b c
-  foreach d me m1 m2 m3 m4 mo1 mo2 mlb mq mrf mrs mks
-    let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-    if h < hmin
-      let hmin = h
-      set hdev = "gm_$c $d"
-    end
-  end
-  foreach d kn mls
-    let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    if h < hmin
-      let hmin = h
-      set hdev = "gm_$c $d"
-    end
-  end
-  foreach d px1 px2 pa1 pa2 pi1 pi2 pb1 pb2 p41 p42 p4c1 p4c2 pbf pxo pio kp mkb
-    let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if h < hmin
-      let hmin = h
-      set hdev = "gm_$c $d"
-    end
-  end
-end
-foreach d m1r m2r m3r m4r mor1 mor2 mlbr mqr mrfr mrsr
-  let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-  if h < hmin
-    let hmin = h
-    set hdev = "replica $d"
-  end
-end
-foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2
-  let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if h < hmin
-    let hmin = h
-    set hdev = "replica $d"
-  end
-end
-let headroom_hi_mv = hmin*1e3
-echo "least headroom at the top of the range: $hdev"
-echo "headroom_hi_mv = $&headroom_hi_mv"
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(i(vout))
 meas ac fhi when phase=-180
