@@ -67,12 +67,28 @@ foreach d m1r m2r m3r m4r mor1 mor2 mlbr mqr mrfr mrsr
     set hdev = "replica $d"
   end
 end
-foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2
+foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2 kt1 kis
   let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if h < hmin
     let hmin = h
     set hdev = "replica $d"
   end
+end
+* cascodes into n1 and n2 outside the cells
+let h = abs(@m.xdut.xcore.xsum.xkb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xsum.xkb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h < hmin
+  let hmin = h
+  set hdev = "sum_mirror kb"
+end
+let h = abs(@m.xdut.xcore.xsum.xkc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xsum.xkc.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+  set hdev = "sum_mirror kc"
+end
+let h = abs(@m.xdut.xin.xkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin.xkn.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+  set hdev = "input_mirror kn"
 end
 let headroom_lo_mv = hmin*1e3
 echo "least headroom at the bottom of the range: $hdev"
@@ -115,12 +131,28 @@ foreach d m1r m2r m3r m4r mor1 mor2 mlbr mqr mrfr mrsr
     set hdev = "replica $d"
   end
 end
-foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2
+foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2 kt1 kis
   let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if h < hmin
     let hmin = h
     set hdev = "replica $d"
   end
+end
+* cascodes into n1 and n2 outside the cells
+let h = abs(@m.xdut.xcore.xsum.xkb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xsum.xkb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h < hmin
+  let hmin = h
+  set hdev = "sum_mirror kb"
+end
+let h = abs(@m.xdut.xcore.xsum.xkc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xsum.xkc.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+  set hdev = "sum_mirror kc"
+end
+let h = abs(@m.xdut.xin.xkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin.xkn.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+  set hdev = "input_mirror kn"
 end
 let headroom_hi_mv = hmin*1e3
 echo "least headroom at the top of the range: $hdev"

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each failure met while the first circuit was brought up, with its cause and its fix.
-Figures are from ``signoff sim signoff/caiman_phase.toml BENCH --corner typical`` unless
+Each failure met while the circuit was brought up and taken through the corners, with its
+cause and its fix. Figures are from ``signoff sim signoff/caiman_phase.toml BENCH --corner typical`` unless
 a note names another run. Cell-level figures come from scratch decks run while designing,
 which are not part of the project.
 
@@ -158,6 +158,31 @@ Tuning range at high I0
    cascodes into n1 and n2. The window between the two ends is the open item of the
    tuning rows, and slow_cold at 85 °C has no operating point yet.
 
+Sum copies out of step
+   The NS copies and the input's sum copy saw the sum diode's 1.1 V while their node-2
+   partners sat at 0.73 V, so the GM_c copy ratio read +1.4% to +2.2%. The cascode KS
+   (gate vcn) now holds the sum port at the level of ck.
+
+Output DC low
+   Holding the sum port low gave the replica's uncascoded I_T sum copy (MPT2) more
+   V_SD, and the output's DC fell by 4% to 6%. A cascode on MPT2 like KT1 brought it to
+   +1.1% at typical in a scratch run, but to +4.0% at fast_hot, where the PC to PCC copy
+   has only 0.1 V of V_SD. The error is listed in ``signoff/pending``.
+
+Gain step above f0
+   The delay of the damping path (cell and turn-round) turned the band-pass tail into a
+   +1.3 dB plateau. The turn-round gates were cut to about a quarter, the array units
+   shortened, and the lead moved to node 2 (R2·C2 near 0.2 µs).
+
+Gain low at f0
+   With R1 at 6.15 µm the tone read −0.53 dB at typical. R1 is now 4.1 µm.
+
+Ratio prints on a drawn block
+   Devices of a drawn block are renumbered in its extraction, so the ``@m`` probes of
+   the trim bench into sum_mirror failed. The GM_c copy ratio now comes from port
+   currents of a second sum_mirror on its own fixture (``benches/sum_copy.inc``), and the
+   headroom print moved from tune to a bench of its own that runs on the schematics.
+
 Preset that never filled
    After a power-up the filter capacitor starts empty, and the narrow lvt link of the
    preset chain (gate at ground, about 0.1 V of overdrive) acted as a 40 nA current
@@ -194,6 +219,16 @@ Latch-up spacing
    The 40 µm follower sink and the MOS capacitors put diffusion more than 15 µm from the
    ring (LU.2). Every gap of the nfet row now carries a tap column, and the sink is drawn
    as four parallel quarters, which LVS merges back.
+
+Misplaced drain that still matched
+   A sum copy's drain typed onto the node-2 copy's net merged into that copy, and netgen
+   still reported a unique match, with property errors. signoff's LVS fails on those,
+   which is what the planted layout fault relies on.
+
+Generator vias at the ring corners
+   The generator's ring sides and bar vias collide at the corners (mcon.2), and the bars
+   of abutted units stop 50 nm apart (met1.2). sum_mirror uses bar vias only, with the
+   bars joined along each group.
 
 High-po resistor missing from the extraction
    After Magic's full DRC style had run in the same session, the extraction dropped the

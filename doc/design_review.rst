@@ -172,6 +172,31 @@ item stands in ``signoff/pending``.
      - medium
      - Every device that a print needs is a plain instance.
      - ``tune`` prints the least margin and its device at every corner.
+   * - C7
+     - THD read −37.2 dB at fast_hot and −37.7 dB at slow_cold against −40 dB.
+     - medium
+     - The cell's new output cascodes and the narrower kb diode bring the cell alone to
+       about −51 dB, and the filter meets the row at every corner.
+     - ``thd`` at every corner; ``cell_linearity`` on the extracted cell in its own
+       configuration.
+   * - T5
+     - About 1 dB of the ripple at fast_hot came from the cells' delay against the fixed
+       lead network.
+     - medium
+     - Faster turn-round units in sum_mirror, shorter array units and the lead moved to
+       node 2. What is left near 1.4 MHz is a resonance of the damping loop, which a
+       first-order lead cannot cancel, so the 0.4 dB peaking budget is not met, while the
+       ripple row holds on the extracted cells.
+     - ``trim`` at every corner with ``gm_cell`` and ``sum_mirror`` extracted.
+   * - C8
+     - The output's DC read 10.83 µA at fast_hot and 8.9 µA at slow_cold for the 10 µA
+       bias, and the GM_c sum copies read +1.4% against their node-2 copy.
+     - medium
+     - The sum port is held by the cascode KS and the turn-rounds are cascoded, so the
+       four depth ratios hold within ±0.4% at every corner. The output's DC is still
+       2% to 6% low, from the uncascoded I_T sum copy in the replica.
+     - ``trim`` prints the four ratios and ``out_dc_pct``; ``sum_copy_ratio`` holds the
+       GM_c copies on the extracted sum_mirror.
    * - C9
      - The bench clock was 8,300 committed lines of PWL.
      - low
@@ -184,7 +209,9 @@ item stands in ``signoff/pending``.
      - high
      - The drawn core gets its own configuration of kind analog, whose row holds the
        trim bench's ripple to 1.5 dB at every corner on the extracted core.
-     - Not built yet: the drawn core and its configuration stand in the pending list.
+     - ``gm_cell`` and ``sum_mirror`` are drawn, each with its own configuration of kind
+       analog, and ``signoff/caiman_phase.toml`` simulates their extraction in every
+       row, ripple included.
    * - S2
      - The loop margin printed at one I0 hides a drop at the ends of the declared range.
      - medium
