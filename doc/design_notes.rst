@@ -152,11 +152,18 @@ A model bin that does not load
    ss and ff, at -40, 27 and 85 C, with no fatal model error.
 
 Tuning range at high I0
-   The crossing rises with I0 only up to about 10 µA at typical and 7.6 µA at 85 °C
-   (149 kHz and 106 kHz). Beyond that, node q falls towards ground as Iz grows, and the
-   q-node FVF loses its sink. Lifting r to 0.26 V instead closed the headroom of the pfet
-   cascodes into n1 and n2. The window between the two ends is the open item of the
-   tuning rows, and slow_cold at 85 °C has no operating point yet.
+   At 85 °C the crossing follows I0 to the power 0.42, against 0.496 at −40 °C. The
+   gm/sqrt(Id) of the loop units falls 8.5% over the Iz range at 85 °C (1.4% at
+   −40 °C), and the cell's output 2Iz − Ix/2 amplifies that mismatch with the expander
+   into +14% at the bottom and −11% at the top. From 75.0 kHz at the nominal I0, even an
+   exact square law would give 138.7 kHz at 16 times the bottom of the range, so
+   tune_high stays open at 120.3 kHz (slow_cold, 85 °C). The attempts are recorded in
+   ``runs/tune_high.txt``.
+
+Saturated vcp cascodes
+   With vcp raised to 0.94 V, KT1 and KB left triode, but n1 moved to 1.20 V at the
+   nominal I0 and the states fell away at the top of the range. The cascodes in triode
+   were part of what held the operating point, so vcp stays at about 0.55 V.
 
 Sum copies out of step
    The NS copies and the input's sum copy saw the sum diode's 1.1 V while their node-2
