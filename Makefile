@@ -68,3 +68,10 @@ headroom: netlists
 	for log in build/headroom/spec/headroom/*/run.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^least headroom' $$log | tr '\n' ' ')"; \
 	done | tee -a runs/headroom.txt
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI
+crossings: netlists wake_seq clock layout
+	mkdir -p runs
+	echo '# make crossings: signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives' > runs/crossings.txt
+	signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives \
+	  --out build/crossings -j $(JOBS) | tee -a runs/crossings.txt

@@ -36,9 +36,15 @@ reset
 op
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(i(vout))
+let flo = 0
 meas ac flo when phase=-180
-let f180_lo_khz = flo/1e3
-echo "f180_lo_khz = $&f180_lo_khz"
+* A state with no crossing prints no figure, so its row reads as not measured.
+if flo > 0
+  let f180_lo_khz = flo/1e3
+  echo "f180_lo_khz = $&f180_lo_khz"
+else
+  echo "no -180 degree crossing from 10 kHz to 1 MHz at the bottom of the range"
+end
 
 * top of the range
 alterparam i0set = $i0_hi
@@ -46,9 +52,15 @@ reset
 op
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(i(vout))
+let fhi = 0
 meas ac fhi when phase=-180
-let f180_hi_khz = fhi/1e3
-echo "f180_hi_khz = $&f180_hi_khz"
+* A state with no crossing prints no figure, so its row reads as not measured.
+if fhi > 0
+  let f180_hi_khz = fhi/1e3
+  echo "f180_hi_khz = $&f180_hi_khz"
+else
+  echo "no -180 degree crossing from 10 kHz to 1 MHz at the top of the range"
+end
 
 let i0_span = $i0_hi/$i0_lo
 echo "i0_span = $&i0_span"
