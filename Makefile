@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 include mk/wake_seq.mk
 include mk/layout.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings
+.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings record
 
 all: netlists wake_seq clock layout characterise
 
@@ -75,3 +75,16 @@ crossings: netlists wake_seq clock layout
 	echo '# make crossings: signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives' > runs/crossings.txt
 	signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives \
 	  --out build/crossings -j $(JOBS) | tee -a runs/crossings.txt
+
+# the whole sign-off of every configuration, with each table kept in runs/ for the docs
+record: netlists wake_seq clock layout
+	mkdir -p runs
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(JOBS) $$config > build/record_$$name.log 2>&1; \
+	  { echo "# make record: signoff run -j $(JOBS) $$config, on commit $$(git rev-parse --short HEAD)"; \
+	    echo "# verdict: $$(tail -n 1 build/record_$$name.log)"; echo; \
+	    cat build/signoff/$$name/spec/table.md; } > runs/signoff_$$name.md; \
+	  tail -n 1 build/record_$$name.log; \
+	done

@@ -84,29 +84,55 @@ the planted faults are not built yet.
 |---|---|
 | `xschem/` | leaf cells: `gm_cell`, `input_mirror`, `sum_mirror`, `replica_bias`, `precharge` |
 | `spice/` | hand-written levels: `core`, `caiman_analog`, `caiman_phase` |
+| `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices |
 | `rtl/` | `wake_seq` and its clock gate in SystemVerilog |
-| `benches/` | ngspice decks, their post scripts and the loop bench |
-| `scripts/` | sequencer synthesis and netlist writer, clock and schematic writers, I0 range |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | tests of the project's own measurement code and generators |
+| `benches/` | ngspice decks, their post scripts, the loop and states benches |
+| `scripts/` | sequencer synthesis and netlist writer, clock and schematic writers, I0 range, layout pictures |
+| `signoff/` | the configurations, the copy of the locked limits, and the pending list |
+| `runs/` | records of runs kept out of CI, each headed by its command |
+| `doc/` | design review, design notes and layout pictures |
+| `tests/` | tests of the project's own measurement code and generators; planted faults in `tests/cases/faults/` |
 
 `xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `build/clock.inc`
 by `scripts/write_clock.py` and `benches/i0_range.inc` by `scripts/i0_range.py`. The other
-schematics, the SPICE levels and the decks are hand-written.
+schematics, the SPICE levels, the layout scripts and the decks are hand-written.
+
+## Layout
+
+`gm_cell` and `sum_mirror` are drawn by short Magic scripts that place the kit's device
+generators and wire them by hand. In `gm_cell` the nfets hang in one row under a channel
+of metal3 tracks, one track for each net, and the pfets stand in one n-well above it. The
+nfet terminals rise to their tracks on metal2 and the pfet terminals fall on metal4, so the
+two rows never share a strap layer. The expander sits beside its exact copy, each pfet
+mirror pair is interleaved A B B A, and a p-tap ring with a tap column in every gap of the
+nfet row keeps every diffusion within the latch-up distance. `sum_mirror` puts GM_c's
+reference, its node-2 copy and its four sum copies in one common-centroid array of halves.
+
+Each drawn cell has its own configuration of kind analog (`signoff/gm_cell.toml`,
+`signoff/sum_mirror.toml`), which runs DRC in the kit's KLayout deck and in Magic, LVS
+against the xschem netlist, and one row on the extracted cell. `signoff/caiman_phase.toml`
+simulates both extractions (capacitance only) inside the whole circuit in every row. The
+wire-load estimates have left both cells' schematics, and the estimates between the cells
+stay in `spice/core.spice`, because the core's placement is not drawn.
+
+![gm_cell](doc/gm_cell_layout.png)
 
 ## Building and testing
 
 The project needs `signoff`, the sign-off tool of this machine kind, together with ngspice
-45, xschem, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under
+45, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under
 `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, synthesises the sequencer and writes its SPICE netlist, then runs the typical-corner characterisation (crossing, I0, ripple) |
+| `make` | netlists the schematics, synthesises the sequencer and writes its SPICE netlist, writes the bench clock, draws the two cells, then runs the typical-corner characterisation (crossing, I0, ripple, depth ratios) |
 | `make test` | the test command: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints the pending list |
-| `make i0-range` | sets the declared I0 range from simulated crossings (about 6 minutes, not part of CI) |
+| `make layout` | draws `gm_cell` and `sum_mirror` into `build/layout/` (`make layout-png` writes their pictures) |
+| `make i0-range` | sets the declared I0 range from simulated crossings, into `runs/i0_range.txt` (not part of CI) |
 | `make spread300` | the fixed bench with 300 mismatch samples, into `runs/` |
+| `make headroom` | the least V_DS − V_dsat and its device at both ends of the range, every corner and both temperatures, into `runs/headroom.txt` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into `runs/crossings.txt` |
+| `make record` | `signoff run` on every configuration, with each table kept in `runs/signoff_NAME.md` |
 
 `.ci/run` installs what the tests import and calls `make test`.
