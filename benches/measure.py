@@ -235,6 +235,16 @@ def settle_time(t, x, t0, final_window, tol, period=None):
     return float(settled)
 
 
+def falling_edge(t, x):
+    """Time at which x falls through half its high level, after it first reaches that level."""
+    t, x = _record(t, x)
+    high = x.max()
+    if high <= 0:
+        raise MeasureError("signal never goes high")
+    top = t[x >= 0.99 * high][0]
+    return first_crossing(t, x, high / 2, top, rising=False)
+
+
 def first_crossing(t, x, level, t0, rising=True):
     """Time of the first rising (or falling) crossing of level after t0, interpolated."""
     t, x = _record(t, x)

@@ -16,11 +16,7 @@ def figures():
     pd, iin, iout = data["pd"], data["iin_ac"], data["iout"]
 
     # PD falling edge, after its ramp with the supply
-    pd_high = pd.max()
-    if pd_high <= 0:
-        raise measure.MeasureError("pd never goes high")
-    pd_top = t[pd >= 0.99 * pd_high][0]
-    pd_fall = measure.first_crossing(t, pd, pd_high / 2, pd_top, rising=False)
+    pd_fall = measure.falling_edge(t, pd)
 
     # settling, tone averaged over each trailing period
     settled = measure.settle_time(t, iout, pd_fall, FINAL_WINDOW, TOLERANCE, 1 / TONE_HZ)

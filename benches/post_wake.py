@@ -17,9 +17,7 @@ def figures(tone_hz):
 
     # PD edge
     pd_high = pd.max()
-    if pd_high <= 0:
-        raise measure.MeasureError("pd never goes high")
-    pd_fall = measure.first_crossing(t, pd, pd_high / 2, t[0], rising=False)
+    pd_fall = measure.falling_edge(t, pd)
 
     # READY edge
     # A READY stuck low would put half of its high level in the noise, so we

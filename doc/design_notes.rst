@@ -276,9 +276,9 @@ A power-up by optran at slow_cold
 Power against the budget
 ------------------------
 
-The power bench reads each block's supply at typical, with I0 set for 100 kHz
-(``signoff sim signoff/caiman_phase.toml power --corner typical``, 313.5 µW in all). The
-plan's budget is per branch; the table groups its branches by the block that carries them.
+The power bench reads each block's supply at typical, with I0 set for 100 kHz (``make
+record`` on commit 7ecb036, 317.5 µW in all, ``runs/signoff_caiman_phase.md``). The plan's
+budget is per branch; the table groups its branches by the block that carries them.
 
 .. list-table::
    :header-rows: 1
@@ -290,21 +290,20 @@ plan's budget is per branch; the table groups its branches by the block that car
    * - gm_a, gm_b, gm_c
      - three cells with their FVF bias
      - 120
-     - 32.4, 33.0, 32.4
+     - 34.0, 34.1, 34.0
    * - sum_mirror
      - IOUT 10, sum diode (half scale) 5, GM_b and GM_c turn-rounds
      - about 30
-     - 32.6
+     - 30.9
    * - replica_bias
      - it4 22, it1 5.5, I_S 5, I_R with its turn-round 10, replica cell 10, cascode biases 4
      - 56.5
-     - 43.7
+     - 43.3
    * - wake_seq
      - sequencer
      - 2
      - 0.1
 
-The input copies draw their 7 µA from node 2 and the sum, so they are counted in the
-blocks that feed those nodes. The analog total of 174 µA is 313 µW at 1.8 V, under the
-plan's 360 µW and the limit of 400 µW. Node 2 takes a quarter of the input instead of a
-half, so it4 carries 4 I_T (17.6 µA) at half scale, as in the plan.
+The input copies draw their current from node 2 and the sum, so they are counted in the
+blocks that feed those nodes. The analog total of 176 µA is 317.5 µW at 1.8 V, under the
+plan's 360 µW and the limit of 400 µW.

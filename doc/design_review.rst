@@ -24,9 +24,8 @@ item stands in ``signoff/pending``.
      - high
      - The depth is budgeted, not single ratios. GM_c's reference ``NC`` sits with its
        node-2 copy and its four sum copies in one array of ``sum_mirror``, and
-       ``gm_cell`` exports its raw output. The sum copies of the input and of GM_c are
-       not cascoded yet, so the GM_c ratio reads +1.4% at typical against the ±0.8%
-       budget.
+       ``gm_cell`` exports its raw output. The sum port is held by a cascode, so each
+       ratio reads within ±0.4% at every corner (C8).
      - ``trim`` at every corner (ripple) and ``tone`` at typical (gain); ``trim``
        prints ``ratio_w_pct``, ``ratio_c_pct``, ``ratio_a_pct`` and ``depth_pct`` at
        the operating point of every corner.
@@ -36,8 +35,8 @@ item stands in ``signoff/pending``.
      - high
      - The I_x compressor ``M1`` is an exact copy of the expander ``ME`` (same W, L,
        fingers and source node). The expanders rest at V_ov 0.44 V.
-     - ``thd`` at every corner. The cell alone, vx ±0.1 V about V_pre at 50 kHz, was
-       run at typical while designing (HD2 −52 dB); that run is not a bench yet.
+     - ``thd`` at every corner; ``cell_linearity`` holds the extracted cell alone,
+       vx 0.1 V peak about its resting state at 50 kHz, to −40 dB at every corner.
    * - R3
      - Counting branches gives 392 to 433 µW against 400 µW.
      - medium
@@ -51,7 +50,7 @@ item stands in ``signoff/pending``.
      - high
      - Series switches on every copy of IIN and I0, on the replica and on the expander
        drains; pull-ups and pull-downs on every mirror gate; the filter is preset
-       through a chain of about 10 µs.
+       through a switch and a res_high_po chain of 7 to 10 µs.
      - ``pd`` at fast_hot, entered from the active state with IIN and I0 driven, from a
        transient. The planted fault ``tests/cases/faults/pd_short.patch`` restores the
        short and must fail ``pd_current``.
@@ -59,26 +58,27 @@ item stands in ``signoff/pending``.
      - pfet_01v8 diodes over cascoded nfet copies leave no headroom at slow_cold.
      - medium
      - Every pfet diode and turn-round is pfet_01v8_lvt.
-     - ``tune`` at every corner and both temperatures. The print of the least
-       V_DS − V_dsat is not built yet (ngspice's device listing truncates the names
-       of this hierarchy).
+     - ``make headroom`` prints the least V_DS − V_dsat and its device at every corner
+       and both temperatures (``runs/headroom.txt``); the 50 mV budget is missed at
+       85 °C and is listed in ``signoff/pending``.
    * - R6
      - A range scaled from a nominal I0 misses 70 kHz by 0.3 kHz at ff, −40 °C, cap low.
      - medium
      - The range is set by ``make i0-range`` from simulated crossings at fast_hot,
-       −40 °C and slow_cold, 85 °C, with 4% margin, in one include file.
-     - ``tune`` at every corner and both temperatures. At slow_cold, 85 °C the circuit
-       does not simulate yet and at 85 °C it does not reach 145.6 kHz, so the top of
-       the range is provisional.
+       −40 °C and slow_cold, 85 °C, with 3% margin, in one include file
+       (``runs/i0_range.txt``).
+     - ``tune`` at every corner and both temperatures. The bottom holds with margin,
+       and the top at 85 °C stays open (T3, T4 and ``runs/tune_high.txt``).
    * - R7
      - At 100 µm² per device the crossing σ is about 1%; a 30-sample draw of a true
        1.2% exceeds 1.333% with 18% probability.
      - medium
      - The loop devices were cut to 30 µm² to bring the cell's delay down (see the
-       design notes). The spread still reads well inside the limit, but the output
-       offset grows with the smaller devices.
-     - ``fixed`` with 30 samples in CI (σ/mean 0.0084); ``make spread300`` with 300
-       samples read σ/mean 0.0080 (``runs/fixed_300.txt``).
+       design notes). The spread stays inside the limit, but the output offset grows
+       with the smaller devices.
+     - ``fixed`` with 30 samples in CI; ``make spread300`` with 300 samples read
+       σ/mean 0.0080 on the first cut (``runs/fixed_300.txt``), and was not run again
+       on the corner-closed circuit.
    * - R8
      - An operating point of the whole top leaves the sequencer's flip-flops undefined.
      - medium
@@ -89,7 +89,7 @@ item stands in ``signoff/pending``.
      - A shorted filter during precharge samples the tone into I_S, 27 to 28 µs to
        settle.
      - low
-     - A preset chain of about 10 µs in power-down. The first preset (about 0.2 µs)
+     - A preset of 7 to 10 µs in power-down. The first preset (about 0.2 µs)
        showed exactly this fault: −189° and −1.6 dB on the tone after wake-up.
      - ``wake`` and ``tone`` with the 4 µA tone present and PD held 50 µs.
    * - C1

@@ -599,3 +599,16 @@ def test_post_fails_on_wrong_vector_count(script, name, vectors, tmp_path):
     t = jittered(100e-6, 0.05e-6)
     write_wrdata(tmp_path / name, t, *[np.sin(2 * np.pi * 50e3 * t)] * (vectors + 1))
     assert_fails(run_post(script, tmp_path))
+
+
+def test_falling_edge_after_a_ramp():
+    t = np.linspace(0, 100e-6, 10001)
+    pd = np.clip(t / 10e-6, 0, 1) * 1.8
+    pd[t >= 60e-6] = 0.0
+    assert measure.falling_edge(t, pd) == pytest.approx(60e-6, abs=2e-8)
+
+
+def test_falling_edge_never_high_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(t, np.zeros(11))

@@ -49,34 +49,48 @@ follows sqrt(I0).
 
 ## Results
 
-The figures below are from `signoff run signoff/caiman_phase.toml` (the second whole run of
-this circuit, whose table is written to `build/signoff/caiman_phase/spec/table.md`), on the
-schematics with junction areas and estimated wire loads. The crossing is searched for 100 kHz
-within the declared range by each bench that needs it. Rows not met stand in `signoff/pending`
-with their reasons.
+The figures below are from `make record` on commit 7ecb036, whose tables are kept in
+`runs/signoff_caiman_phase.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`.
+Every row of `signoff/caiman_phase.toml` simulates the whole circuit with `gm_cell` and
+`sum_mirror` from their extracted layouts (capacitance only) and the other blocks from their
+schematics, with junction areas and estimated wire loads. signoff's table calls these
+figures "on the schematic", because part of the circuit is still schematic. Each bench that
+needs f0 = 100 kHz searches I0 for it within the declared range. Rows that are not met stand
+in `signoff/pending` with their reasons and best figures.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| crossing at the lowest I0 | ≤ 70 kHz | 50.6 kHz | 67.2 kHz (fast_hot, −40 °C) | met |
-| crossing at the highest I0 | ≥ 140 kHz | 132.3 kHz | 94.1 kHz (slow_cold, 85 °C) | open |
-| declared I0 span | ≤ 16 | 9.31 (0.817 µA to 7.61 µA) | | met |
-| ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.91 dB | 1.62 dB (fast_hot), none at slow_cold | open |
-| crossing spread, σ/mean of 30 samples | ≤ 0.01333 | 0.0084 (0.0080 over 300 samples, `make spread300`) | | met |
-| THD, 4 µA at 50 kHz | ≤ −40 dB | −45.3 dB | −37.2 dB (fast_hot) | open |
-| output settled from PD falling | ≤ 30 µs | 28.1 µs | 28.1 µs | met |
+| crossing at the lowest I0 | ≤ 70 kHz | 59.6 kHz (−40 °C) | 67.5 kHz (fast_hot, −40 °C) | met |
+| crossing at the highest I0 | ≥ 140 kHz | 163.7 kHz (27 °C), none at 85 °C | none at 85 °C (typical and slow_cold); 120.3 kHz at slow_cold, 85 °C on the schematics (`runs/tune_high.txt`) | open |
+| declared I0 span | ≤ 16 | 14.4 (0.889 µA to 12.8 µA) | | met |
+| ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.61 dB | 1.49 dB (fast_hot) | met |
+| crossing spread, σ/mean of 30 samples | ≤ 0.01333 | 0.0118 | | met |
+| THD, 4 µA at 50 kHz | ≤ −40 dB | −40.9 dB | −39.2 dB (fast_hot) | open |
+| output settled from PD falling | ≤ 30 µs | 28.5 µs | 28.5 µs (typical) | met |
 | READY from PD falling | ≤ 30 µs | 13.25 µs | 13.25 µs | met |
-| power-down current, fast_hot | ≤ 200 nA | | 99.7 nA | met |
-| active power | ≤ 400 µW | 313.5 µW | | met |
-| tone phase at 100 kHz | −183° to −177° | −180.25° | | met |
-| tone gain at 100 kHz | ±0.5 dB | −0.33 dB | | met |
-| crossing after the search | 99.5 to 100.5 kHz | 99.99 kHz | none at slow_cold, −40 °C | open |
-| least loop phase margin | ≥ 45° | 47° (eleven of twelve points) | | open |
-| output offset σ (stretch) | ≤ 50 nA | 1.10 µA | | missed |
+| power-down current, fast_hot | ≤ 200 nA | | 168 nA | met |
+| active power | ≤ 400 µW | 317.5 µW | | met |
+| tone phase at 100 kHz | −183° to −177° | −180.03° | | met |
+| tone gain at 100 kHz | ±0.5 dB | +0.29 dB | | met |
+| tone phase at every corner | −183° to −177° | −180.03° | −180.03° (typical) | met |
+| crossing after the search | 99.5 to 100.5 kHz | 99.99 kHz | 99.987 kHz (slow_cold, 85 °C) | met |
+| least loop phase margin | ≥ 45° | 55.6° | 55.6° (slow_cold) | met |
+| settled after a power-up from zero | ≤ 30 µs | 28.5 µs | 28.5 µs (typical) | met |
+| tone phase after that power-up | −183° to −177° | −179.98° | −179.81° (slow_cold) | met |
+| output offset σ (stretch) | ≤ 50 nA | 1.28 µA | | missed |
+| model agreement, dynamic range, sequencer bench and flow | | | | not built |
 
-The top of the declared range could only be set at typical, 85 °C, where the crossing peaks
-near 106 kHz (see `benches/i0_range.inc`), so the crossing at the highest I0 falls short of
-140 kHz at the hot and slow settings. The model, the sequencer's own bench and flow, the drawn core and
-the planted faults are not built yet.
+The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
+in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −46.1 dB at typical and
+−43.8 dB at fast_hot for 0.1 V peak against −40 dB. `sum_mirror` (6,110 µm²) holds its GM_c
+copy ratio within +0.19% to +0.24% against ±0.8%. The planted layout fault of `sum_mirror`
+and the planted power-down short of the replica filter are both caught.
+
+Each block's shortest bench was also run once at the crossings of the specification's
+ranges (ss at −40 °C and 1.7 V, ff at 85 °C and 1.7 V, ss with low passives and ff with high
+passives), recorded in `runs/crossings.txt`. Every block worked there. The ripple read
+1.476 dB at ff, 85 °C, 1.7 V and 1.495 dB at ss with low passives at 85 °C, so those two
+crossings sit at the edge of the limit.
 
 ## Layout of the repository
 

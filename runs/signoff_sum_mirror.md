@@ -1,0 +1,6 @@
+# make record: signoff run -j 8 signoff/sum_mirror.toml, on commit 7ecb036
+# verdict: SIGNOFF PASS sum_mirror: 6 passed; not applicable: lef, rebuilt, goals
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| the four sum copies of GM_c against its node-2 copy, each ratio's share of the all-pass depth | at least -0.8, at most 0.8 | 0.2429 | % | fast_hot | 0.19315 | 0.2429 | met |
