@@ -31,7 +31,6 @@ Xdut vda vdb vdc vds vdbias 0 pd pre pre_b iin i0 iout caiman_analog
 Vout iout ild 0
 XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-
 * Sequencer on its own supply, clocked and awake, loaded as in the top
 Vddd vddd 0 {vddd}
 Vpdd pdd 0 PWL(0 {vddd} 2u {vddd} 2.005u 0)

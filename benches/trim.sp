@@ -24,7 +24,6 @@ Xdut vdda vdda vdda vdda vdda 0 pd pre pre_b iin i0 iout caiman_analog
 Vout iout ild 0
 XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-
 .control
 set num_threads=1
 
