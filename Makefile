@@ -12,6 +12,7 @@ JOBS ?= $(shell nproc)
 
 include mk/wake_seq.mk
 include mk/layout.mk
+include mk/wake_seq_flow.mk
 
 .PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings record
 
