@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""Model of the all-pass section fitted to block simulations, against the analog level's own crossing."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit, section as sec  # noqa: E402
+from model.ngspice import OutputError, read_figures, read_table  # noqa: E402
+
+THD_LIMIT_DB = -40.0
+TONE_HZ = 50e3
+F_LAG = 100e3
+
+
+class BenchError(Exception):
+    pass
+
+
+def swap(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError(f"'{old}' found {text.count(old)} times in the netlist, expected once")
+    return text.replace(old, new)
+
+
+def circuit(cells_path):
+    """The analog level, with meters on the currents that the fixtures need."""
+    cells = Path(cells_path).read_text()
+    core = Path("spice/core.spice").read_text()
+    analog = Path("spice/caiman_analog.spice").read_text().replace(".include core.spice", "")
+
+    core = swap(core, "io_b n1 b_out vbn", "io_b_m n1 b_meter vbn")
+    core = swap(core, "io_c n2 c_out vbn", "io_c_m n2 c_meter vbn")
+    core = swap(core, "pd_b io_a n2 n1 vbn", "pd_b io_a_m n2 n1 vbn")
+    meters = ["Vmeter_b b_out b_meter 0", "Vmeter_c c_out c_meter 0",
+              "Vmeter_ia io_a io_a_m 0", "Vmeter_ib io_b io_b_m 0", "Vmeter_ic io_c io_c_m 0"]
+    core = swap(core, ".ends core", "\n".join(meters) + "\n.ends core")
+
+    analog = swap(analog, "Xin vss pd_b iin n2 sum vcn", "Xin vss pd_b iin n2 sum_in vcn")
+    analog = swap(analog, "io_c n1 sum n2 vpre", "io_c n1 sum_t n2 vpre")
+    analog = swap(analog, ".ends caiman_analog", "Vmeter_in sum sum_in 0\nVmeter_t sum_t sum 0\n.ends caiman_analog")
+    return cells + "\n" + core + "\n" + analog
+
+
+def top(header, body, i0, control):
+    return f"""* model fit
+.include {header}
+{body}
+Vdd vdda 0 {{vdd}}
+Vpd pd 0 0
+Vpre pre 0 0
+Vpreb pre_b 0 {{vdd}}
+Isrc 0 iin dc 10u ac 1
+Rsrc iin 0 1meg
+Csrc iin 0 2p
+Ii0 0 i0 {i0}
+Ri0 i0 0 50meg
+Xdut vdda vdda vdda vdda vdda 0 pd pre pre_b iin i0 iout caiman_analog
+Vout iout ild 0
+XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+set wr_vecnames
+set wr_singlescale
+{control}
+.endc
+.end
+"""
+
+
+OP_NAMES = {
+    "v1": "v(xdut.n1)", "v2": "v(xdut.n2)", "v_b": "v(xdut.xcore.b_out)", "v_c": "v(xdut.xcore.c_out)",
+    "v_sum": "v(xdut.sum)", "i_b": "i(v.xdut.xcore.vmeter_b)", "i_c": "i(v.xdut.xcore.vmeter_c)",
+    "io_a": "i(v.xdut.xcore.vmeter_ia)", "io_b": "i(v.xdut.xcore.vmeter_ib)", "io_c": "i(v.xdut.xcore.vmeter_ic)",
+    "i_sum_in": "i(v.xdut.vmeter_in)", "i_sum_t": "i(v.xdut.vmeter_t)", "i_out": "i(vout)", "v_iin": "v(iin)",
+}
+
+
+def echo_lines(names, prefix):
+    lines = []
+    for name, expression in names.items():
+        lines += [f"let {prefix}{name} = {expression}", f'echo "{prefix}{name} = $&{prefix}{name}"']
+    return "\n".join(lines)
+
+
+ANALOG_CONTROL = f"""op
+{echo_lines(OP_NAMES, "op_")}
+ac dec 50 1k 1meg
+let h_re = real(i(vout))
+let h_im = imag(i(vout))
+wrdata analog_ac.txt h_re h_im
+noise v(hout) isrc dec 20 1k 1meg 1
+setplot noise2
+let noise_out = onoise_total
+let noise_r1 = onoise_total_r.xdut.xr1.x0.rbody
+let noise_r2 = onoise_total_r.xdut.xr2.x0.rbody
+echo "noise_out = $&noise_out"
+echo "noise_r1 = $&noise_r1"
+echo "noise_r2 = $&noise_r2"
+"""
+
+def state_networks():
+    """The capacitors and lead resistors of n1 and n2, as drawn in the analog level, on nodes p1 and p2."""
+    lines = []
+    for line in Path("spice/caiman_analog.spice").read_text().splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"(?i)(XR[12]|XC[12]_\d+|XCP[12]_\d+|Cw_n[12])", words[0]):
+            names = {"n1": "p1", "n2": "p2", "c1": "pc1", "c2": "pc2", "vss": "0"}
+            lines.append(" ".join([words[0]] + [names.get(word, word) for word in words[1:]]))
+    if len([line for line in lines if line.upper().startswith("XR")]) != 2:
+        raise BenchError("spice/caiman_analog.spice: the two lead resistors not found")
+    return "\n".join(lines)
+
+
+def blocks_deck(header, cells_path, op, i0):
+    """Replica, input mirror, the three cells and sum_mirror, each on its own fixture at the operating point."""
+    cells = Path(cells_path).read_text()
+    return f"""* model fit, blocks
+.include {header}
+{cells}
+.param ac_in=1 ac_cell=0 ac_b=0 ac_c=0 ac_s=0 ac_o=0 ac_p=0
+
+* state capacitors and lead resistors
+{state_networks()}
+Vp1 p1 0 dc 0 ac {{ac_p}}
+Vp2 p2 0 dc 0 ac {{ac_p}}
+Vdd vdda 0 {{vdd}}
+Vpd pd 0 0
+Vpreb pre_b 0 {{vdd}}
+Ii0 0 i0 {i0}
+Ri0 i0 0 50meg
+
+* input mirror from the pick-off model, copies held at the state's levels
+Isrc 0 iin dc 10u ac {{ac_in}}
+Rsrc iin 0 1meg
+Csrc iin 0 2p
+Xin 0 pd_b iin n2_in sum_in vcn input_mirror
+Vn2_in n2_in 0 dc {op['v2']} ac {{ac_o}}
+Vsum_in sum_in 0 {op['v_sum']}
+
+* replica bias, its outputs held
+Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c it1 it_sum is vpre vbn vbp vcn vcp replica_bias
+Vt1 it1 0 dc {op['v1']} ac {{ac_o}}
+Vts it_sum 0 {op['v_sum']}
+Vis is 0 dc {op['v2']} ac {{ac_o}}
+
+* the three cells, each input at its state's level and its output held
+Vdv dv 0 dc 0 ac {{ac_cell}}
+Vx_a x_a dv {op['v2']}
+Vx_b x_b dv {op['v1']}
+Vx_c x_c dv {op['v2']}
+Xgm_a vdda 0 pd pd_b io_a x_a o_a vbn vbp vcn vcp gm_cell
+Xgm_b vdda 0 pd pd_b io_b x_b o_b vbn vbp vcn vcp gm_cell
+Xgm_c vdda 0 pd pd_b io_c x_c o_c vbn vbp vcn vcp gm_cell
+Vo_a o_a 0 dc {op['v1']} ac {{ac_o}}
+Vo_b o_b 0 {op['v_b']}
+Vo_c o_c 0 {op['v_c']}
+
+* sum_mirror fed with the cells' currents and the sum port's outside currents
+Ib_s b_s 0 dc {op['i_b']} ac {{ac_b}}
+Ic_s c_s 0 dc {op['i_c']} ac {{ac_c}}
+Isum_s sum_s 0 dc {op['i_sum_in'] - op['i_sum_t']} ac {{ac_s}}
+Vn2_s n2_s 0 dc {op['v2']} ac {{ac_o}}
+Xsum vdda 0 pd pd_b n2_s b_s c_s sum_s iout_s vcn vcp sum_mirror
+Vout_s iout_s ild_s 0
+XMload_s ild_s ild_s 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set wr_vecnames
+set wr_singlescale
+dc vdv -0.2 0.2 0.005
+let cell_a = -i(vo_a)
+let cell_b = -i(vo_b)
+let cell_c = -i(vo_c)
+wrdata cells_dc.txt cell_a cell_b cell_c
+ac dec 10 1k 1meg
+let w_re = -real(i(vn2_in))
+let w_im = -imag(i(vn2_in))
+let a_re = -real(i(vsum_in))
+let a_im = -imag(i(vsum_in))
+wrdata input_ac.txt w_re w_im a_re a_im
+alterparam ac_in = 0
+alterparam ac_cell = 1
+reset
+ac dec 10 1k 1meg
+let ya_re = -real(i(vo_a))
+let ya_im = -imag(i(vo_a))
+let yb_re = -real(i(vo_b))
+let yb_im = -imag(i(vo_b))
+let yc_re = -real(i(vo_c))
+let yc_im = -imag(i(vo_c))
+let xa_im = -imag(i(vx_a))
+let xb_im = -imag(i(vx_b))
+let xc_im = -imag(i(vx_c))
+wrdata cells_ac.txt ya_re ya_im yb_re yb_im yc_re yc_im xa_im xb_im xc_im
+alterparam ac_cell = 0
+alterparam ac_b = 1
+reset
+ac dec 10 1k 1meg
+let b_re = real(i(vn2_s))
+let b_im = imag(i(vn2_s))
+wrdata copy_b_ac.txt b_re b_im
+alterparam ac_b = 0
+alterparam ac_c = 1
+reset
+ac dec 10 1k 1meg
+let cn_re = -real(i(vn2_s))
+let cn_im = -imag(i(vn2_s))
+let cs_re = real(i(vout_s))
+let cs_im = imag(i(vout_s))
+wrdata copy_c_ac.txt cn_re cn_im cs_re cs_im
+alterparam ac_c = 0
+alterparam ac_s = 1
+reset
+ac dec 10 1k 1meg
+let o_re = real(i(vout_s))
+let o_im = imag(i(vout_s))
+wrdata copy_out_ac.txt o_re o_im
+alterparam ac_s = 0
+alterparam ac_o = 1
+reset
+ac dec 10 1k 1meg
+let g1_re = -real(i(vo_a)) - real(i(vt1))
+let g1_im = -imag(i(vo_a)) - imag(i(vt1))
+let g2_re = -real(i(vn2_in)) - real(i(vn2_s)) - real(i(vis))
+let g2_im = -imag(i(vn2_in)) - imag(i(vn2_s)) - imag(i(vis))
+wrdata drains_ac.txt g1_re g1_im g2_re g2_im
+alterparam ac_o = 0
+alterparam ac_p = 1
+reset
+ac dec 20 1k 10meg
+let y1_re = -real(i(vp1))
+let y1_im = -imag(i(vp1))
+let y2_re = -real(i(vp2))
+let y2_im = -imag(i(vp2))
+wrdata nodes_ac.txt y1_re y1_im y2_re y2_im
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log):
+        raise BenchError(f"ngspice failed on {deck.name}, see {name}.log")
+    return log
+
+
+def at(frequency, table, name, f):
+    k = int(np.argmin(np.abs(np.log(frequency / f))))
+    if abs(math.log(frequency[k] / f)) > 1e-3:
+        raise BenchError(f"no point at {f:g} Hz")
+    return table[name + "_re"][k] + 1j * table[name + "_im"][k] if name + "_re" in table else table[name][k]
+
+
+def ac_table(path, names, rows):
+    table = read_table(path, ["frequency"] + names, rows)
+    return table["frequency"], table
+
+
+def build_section(folder, op, analog_log):
+    """Fitted section from the block and node runs."""
+    sweep = np.linspace(-0.2, 0.2, 81)
+    dc = read_table(folder / "cells_dc.txt", ["cell_a", "cell_b", "cell_c"], rows=81)
+    names = ["ya_re", "ya_im", "yb_re", "yb_im", "yc_re", "yc_im", "xa_im", "xb_im", "xc_im"]
+    f, cells = ac_table(folder / "cells_ac.txt", names, 31)
+
+    fitted = {}
+    for tag, v_op in (("a", op["v2"]), ("b", op["v1"]), ("c", op["v2"])):
+        cell = fit.fit_cell(sweep + v_op, dc["cell_" + tag], v_op, abs(op["io_" + tag]))
+        delay = fit.lag(at(f, cells, "y" + tag, 1e3), at(f, cells, "y" + tag, F_LAG), F_LAG).delay
+        fitted[tag] = sec.Cell(cell.beta, cell.vt, cell.i0, cell.v_op, cell.curvature, delay)
+    c_in = {tag: at(f, cells, f"x{tag}_im", F_LAG) / (2 * math.pi * F_LAG) for tag in "abc"}
+
+    f_in, inputs = ac_table(folder / "input_ac.txt", ["w_re", "w_im", "a_re", "a_im"], 31)
+    copies = {name: fit.lag(at(f_in, inputs, name, 1e3), at(f_in, inputs, name, F_LAG), F_LAG) for name in ("w", "a")}
+    f_b, table = ac_table(folder / "copy_b_ac.txt", ["b_re", "b_im"], 31)
+    copies["b"] = fit.lag(at(f_b, table, "b", 1e3), at(f_b, table, "b", F_LAG), F_LAG)
+    f_c, table = ac_table(folder / "copy_c_ac.txt", ["cn_re", "cn_im", "cs_re", "cs_im"], 31)
+    copies["c_node"] = fit.lag(at(f_c, table, "cn", 1e3), at(f_c, table, "cn", F_LAG), F_LAG)
+    c_path = fit.lag(at(f_c, table, "cs", 1e3), at(f_c, table, "cs", F_LAG), F_LAG)
+    f_o, table = ac_table(folder / "copy_out_ac.txt", ["o_re", "o_im"], 31)
+    copies["out"] = fit.lag(at(f_o, table, "o", 1e3), at(f_o, table, "o", F_LAG), F_LAG)
+    copies["c_sum"] = sec.Copy(c_path.gain / copies["out"].gain, max(0.0, c_path.delay - copies["out"].delay))
+
+    # node conductance from the drains on each state at the crossing, capacitance from the kit's parts and the cell inputs
+    f_d, drains = ac_table(folder / "drains_ac.txt", ["g1_re", "g1_im", "g2_re", "g2_im"], 31)
+    frequency, table = ac_table(folder / "nodes_ac.txt", ["y1_re", "y1_im", "y2_re", "y2_im"], 81)
+    nodes = []
+    for k, extra in ((1, c_in["b"]), (2, c_in["a"] + c_in["c"])):
+        node = fit.fit_node(frequency, table[f"y{k}_re"] + 1j * table[f"y{k}_im"])
+        drain = at(f_d, drains, f"g{k}", F_LAG)
+        extra += drain.imag / (2 * math.pi * F_LAG)
+        nodes.append(sec.Node(float(drain.real), node.c_direct + extra, node.c_lead, node.r_lead))
+
+    return sec.Section(cell_a=fitted["a"], cell_b=fitted["b"], cell_c=fitted["c"], node1=nodes[0], node2=nodes[1],
+                       i_in=10e-6 - op["v_iin"] / 1e6, **copies)
+
+
+def largest_tone(section, low=0.5e-6, high=8e-6, steps=12):
+    """Largest tone peak within [low, high] whose THD on the model meets the limit, by bisection."""
+    if sec.tone(section, low, TONE_HZ, periods=16, settle=8)[0] > THD_LIMIT_DB:
+        raise BenchError(f"the model misses the THD limit even at {low * 1e6:g} uA")
+    if sec.tone(section, high, TONE_HZ, periods=16, settle=8)[0] <= THD_LIMIT_DB:
+        return high
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if sec.tone(section, middle, TONE_HZ, periods=16, settle=8)[0] <= THD_LIMIT_DB:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        cells_path = os.environ["SIGNOFF_NETLIST"]
+        i0 = re.search(r"\bi0_nom=([0-9.eE+-]+)u\b", Path("benches/i0_range.inc").read_text())
+        if not i0:
+            raise BenchError("benches/i0_range.inc: no i0_nom")
+        i0 = float(i0[1]) * 1e-6
+
+        # analog level: operating point, crossing and output noise
+        text = top(header, circuit(cells_path), i0, ANALOG_CONTROL).replace("Vout iout ild 0", "Vout iout ild 0\nHout hout 0 Vout 1")
+        log = run(folder, "analog", text)
+        op = read_figures(log, list(OP_NAMES), prefix="op_")
+        noise = read_figures(log, ["noise_out", "noise_r1", "noise_r2"])
+        frequency, analog = ac_table(folder / "analog_ac.txt", ["h_re", "h_im"], 151)
+        h = analog["h_re"] + 1j * analog["h_im"]
+        f180_transistors = sec.crossing(frequency, sec.unwrapped_phase_deg(h))
+
+        # the blocks on their own fixtures
+        run(folder, "blocks", blocks_deck(header, cells_path, op, i0))
+
+        section = build_section(folder, op, log)
+        f180_model = sec.f180(section)
+        tone_peak = largest_tone(section)
+    except (KeyError, OSError, BenchError, OutputError, sec.ModelError) as error:
+        print(f"model.py: error: {error}", file=sys.stderr)
+        return 1
+
+    noise_rms = noise["noise_out"]
+    dr_db = 20 * math.log10(tone_peak / math.sqrt(2) / noise_rms)
+    (folder / "section.json").write_text(json.dumps(section_dict(section), indent=1))
+    print(f"f180_transistors_khz = {f180_transistors / 1e3:.4f}")
+    print(f"f180_model_khz = {f180_model / 1e3:.4f}")
+    print(f"f180_err_pct = {abs(f180_model / f180_transistors - 1) * 100:.4f}")
+    for tag in "abc":
+        cell = getattr(section, "cell_" + tag)
+        print(f"beta_{tag}_ua_v2 = {cell.beta * 1e6:.4f}")
+        print(f"vt_{tag}_v = {cell.vt:.4f}")
+    for name in ("w", "a", "b", "c_node", "c_sum", "out"):
+        print(f"gain_{name} = {getattr(section, name).gain:.5f}")
+    print(f"g1_ns = {section.node1.conductance * 1e9:.4f}")
+    print(f"g2_ns = {section.node2.conductance * 1e9:.4f}")
+    print(f"c1_pf = {section.node1.capacitance * 1e12:.4f}")
+    print(f"c2_pf = {section.node2.capacitance * 1e12:.4f}")
+    print(f"noise_na = {noise_rms * 1e9:.4f}")
+    print(f"noise_r1_pa = {noise['noise_r1'] * 1e12:.4f}")
+    print(f"noise_r2_pa = {noise['noise_r2'] * 1e12:.4f}")
+    print(f"tone_ua = {tone_peak * 1e6:.4f}")
+    print(f"dr_db = {dr_db:.2f}")
+    print(f"dr_4ua_db = {20 * math.log10(4e-6 / math.sqrt(2) / noise_rms):.2f}")
+    return 0
+
+
+def section_dict(section):
+    from dataclasses import asdict
+    return asdict(section)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

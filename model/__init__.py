@@ -1,0 +1,1 @@
+"""State-space model of the caiman_phase all-pass section, its fits and its readers."""
