@@ -1,4 +1,4 @@
-# wake_seq: synthesis, SPICE netlist and tests
+# wake_seq: synthesis, SPICE netlist, logic bench and tests
 
 PDK_ROOT ?= /opt/pdk
 YOSYS ?= yosys
@@ -7,7 +7,7 @@ PYTHON ?= python3
 WAKE_SEQ_BUILD := build/wake_seq
 WAKE_SEQ_RTL := rtl/wake_clock_gate.sv rtl/wake_seq.sv
 
-.PHONY: wake_seq wake_seq-test
+.PHONY: wake_seq wake_seq-test logic
 
 wake_seq: $(WAKE_SEQ_BUILD)/wake_seq.spice
 
@@ -20,4 +20,8 @@ $(WAKE_SEQ_BUILD)/wake_seq.spice: $(WAKE_SEQ_BUILD)/wake_seq.v scripts/wake_seq_
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/wake_seq_spice.py $< -o $@
 
 wake_seq-test: wake_seq
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest tests/test_wake_seq_spice.py tests/test_wake_seq_rtl.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest tests/test_wake_seq_spice.py tests/test_wake_seq_rtl.py tests/test_logic.py
+
+# the sign-off's logic bench, by hand: RTL and gate level in Icarus, logs in build/logic
+logic: $(WAKE_SEQ_BUILD)/wake_seq.v
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/logic.py --out build/logic

@@ -1,26 +1,19 @@
-"""Icarus Verilog run of the wake_seq RTL testbench."""
+"""Icarus run of the wake_seq testbench on the RTL, through the sequencer bench."""
 
-import shutil
-import subprocess
+import importlib.util
+import re
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["tests/cases/wake_seq/wake_seq_tb.sv", "rtl/wake_clock_gate.sv", "rtl/wake_seq.sv"]
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
 
 
-def test_rtl_testbench(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-
-    image = tmp_path / "wake_seq_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)] + SOURCES,
-                           cwd=ROOT, capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    assert build.stderr == "", build.stderr
-
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "PASS" in run.stdout and "FAIL" not in run.stdout, run.stdout
+def test_rtl_testbench(tmp_path, capsys):
+    status = logic.main(["--out", str(tmp_path), "--builds", "rtl_n12,rtl_n3"])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert re.findall(r"(?m)^failures = (\d+)$", captured.out) == ["0"], captured.out
+    assert len(re.findall(r"(?m)^rtl_n(12|3) clock_\w+: [1-9]\d* checks, 0 failed", captured.out)) == 4, captured.out

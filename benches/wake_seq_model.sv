@@ -1,0 +1,70 @@
+// Reference model of the wake-up sequencer, for its testbench.
+// It counts clock rising edges since pd fell and predicts ready once 2 + N of
+// them have passed. An edge within window of a pd fall may or may not be taken
+// by the sequencer, so we keep two counts: the edges that must have been taken
+// (least) and those that may have been (most). The testbench accepts ready from
+// either count, and once both agree the prediction is exact again.
+
+`timescale 1ns / 1ps
+
+module wake_seq_model #(
+    parameter int N = 12,
+    parameter realtime WINDOW = 1.0
+) (
+    input  logic clk,
+    input  logic pd,
+    output logic defined,
+    output logic ready_least,
+    output logic ready_most
+);
+
+    logic    awake = 1'b0;
+    int      least = 0;
+    int      most = 0;
+    logic    clk_before = 1'bx;
+    realtime clock_rise = -1.0e9;
+    realtime pd_fall = -1.0e9;
+
+    initial
+        defined = 1'b0;
+
+    // Power-down and release
+    always @(pd) begin
+        if (pd === 1'b1) begin
+            defined = 1'b1;
+            awake = 1'b0;
+            least = 0;
+            most = 0;
+        end else if (pd === 1'b0) begin
+            if (defined && !awake) begin
+                awake = 1'b1;
+                pd_fall = $realtime;
+                least = 0;
+                most = ($realtime - clock_rise < WINDOW) ? 1 : 0;
+            end
+        end else begin
+            defined = 1'b0;
+            awake = 1'b0;
+        end
+    end
+
+    // Count clock rising edges while awake
+    always @(clk) begin
+        if (clk_before === 1'b0 && clk === 1'b1) begin
+            clock_rise = $realtime;
+            if (awake) begin
+                if ($realtime - pd_fall >= WINDOW)
+                    least = least + 1;
+                most = most + 1;
+            end
+        end else if (clk !== 1'b0 && clk !== 1'b1 && awake) begin
+            // An unknown clock while awake leaves the count unknown
+            defined = 1'b0;
+        end
+        clk_before = clk;
+    end
+
+    assign ready_least = awake && least >= N + 2;
+    assign ready_most = awake && most >= N + 2;
+
+endmodule
