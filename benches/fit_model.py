@@ -347,7 +347,7 @@ def main():
         f180_model = sec.f180(section)
         tone_peak = largest_tone(section)
     except (KeyError, OSError, BenchError, OutputError, sec.ModelError) as error:
-        print(f"model.py: error: {error}", file=sys.stderr)
+        print(f"fit_model.py: error: {error}", file=sys.stderr)
         return 1
 
     noise_rms = noise["noise_out"]
