@@ -1,9 +1,4 @@
-// Reference model of the wake-up sequencer, for its testbench.
-// It counts clock rising edges since pd fell and predicts ready once 2 + N of
-// them have passed. An edge within window of a pd fall may or may not be taken
-// by the sequencer, so we keep two counts: the edges that must have been taken
-// (least) and those that may have been (most). The testbench accepts ready from
-// either count, and once both agree the prediction is exact again.
+// Reference model of wake_seq for its testbench
 
 `timescale 1ns / 1ps
 
@@ -18,6 +13,10 @@ module wake_seq_model #(
     output logic ready_most
 );
 
+    // Ready follows 2 + N clock rising edges after pd falls. A rising edge within
+    // WINDOW of the pd fall may or may not be taken by the sequencer, so we count
+    // the edges that must have been taken (least) and those that may have been
+    // (most), and ready may follow either count.
     logic    awake = 1'b0;
     int      least = 0;
     int      most = 0;

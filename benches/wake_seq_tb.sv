@@ -178,10 +178,6 @@ module wake_seq_tb;
             #(PERIOD + offset);
     endtask
 
-    task automatic set_pd(input logic level);
-        pd = level;
-    endtask
-
     // Count clock rising edges from a pd fall until ready, and check 2 + N
     task automatic expect_ready(input string what);
         int edges;
@@ -203,7 +199,7 @@ module wake_seq_tb;
     // Power down, away from the clock edges, for a few cycles
     task automatic power_down;
         near_edge(1'b0, 0.3 * PERIOD);
-        set_pd(1'b1);
+        pd = 1'b1;
         idle_cycles(3);
     endtask
 
@@ -219,7 +215,7 @@ module wake_seq_tb;
         end else begin
             #(300.0);
         end
-        set_pd(1'b1);
+        pd = 1'b1;
         #(SETTLE);
         checking = 1'b1;
         compare();
@@ -234,13 +230,13 @@ module wake_seq_tb;
     task automatic ready_after_n_case;
         start_case("ready_after_2_plus_n");
         near_edge(1'b0, 0.25 * PERIOD);
-        set_pd(1'b0);
+        pd = 1'b0;
         expect_ready("pd fell in the high phase");
         idle_cycles(4);
         power_down();
 
         near_edge(1'b0, 0.75 * PERIOD);
-        set_pd(1'b0);
+        pd = 1'b0;
         expect_ready("pd fell in the low phase");
         idle_cycles(4);
         power_down();
@@ -253,10 +249,10 @@ module wake_seq_tb;
         // From ready, in each clock phase
         for (int phase = 0; phase < 2; phase++) begin
             near_edge(1'b0, 0.5 * PERIOD);
-            set_pd(1'b0);
+            pd = 1'b0;
             expect_ready("wake before power-down");
             near_edge(1'b0, (phase == 0 ? 0.2 : 0.7) * PERIOD);
-            set_pd(1'b1);
+            pd = 1'b1;
             #(SETTLE);
             check(ready === 1'b0 && pre === 1'b1 && pre_b === 1'b0,
                   $sformatf("pd did not clear ready and set pre at once (phase %0d)", phase));
@@ -275,12 +271,12 @@ module wake_seq_tb;
 
         // During the count and with the clock stopped
         near_edge(1'b0, 0.5 * PERIOD);
-        set_pd(1'b0);
+        pd = 1'b0;
         idle_cycles(N / 2 + 2);
         #(0.1 * PERIOD);
         clock_stop();
         #(3.0 * PERIOD);
-        set_pd(1'b1);
+        pd = 1'b1;
         #(SETTLE);
         check(ready === 1'b0 && pre === 1'b1, "pd did not clear the outputs with the clock stopped");
         #(2.0 * PERIOD);
@@ -292,27 +288,27 @@ module wake_seq_tb;
         start_case("pd_during_count");
         for (int stop_at = 1; stop_at <= N + 1; stop_at += (N > 4 ? 4 : 1)) begin
             near_edge(1'b0, 0.5 * PERIOD);
-            set_pd(1'b0);
+            pd = 1'b0;
             idle_cycles(stop_at);
             #(0.3 * PERIOD);
-            set_pd(1'b1);
+            pd = 1'b1;
             idle_cycles(2);
             near_edge(1'b0, 0.6 * PERIOD);
-            set_pd(1'b0);
+            pd = 1'b0;
             expect_ready($sformatf("restart after pd rose at edge %0d", stop_at));
             power_down();
         end
 
         // One edge short of ready
         near_edge(1'b0, 0.5 * PERIOD);
-        set_pd(1'b0);
+        pd = 1'b0;
         idle_cycles(N + 1);
         #(0.9 * PERIOD);
-        set_pd(1'b1);
+        pd = 1'b1;
         idle_cycles(3);
         check(ready === 1'b0, "ready rose although pd rose one edge before it");
         near_edge(1'b0, 0.5 * PERIOD);
-        set_pd(1'b0);
+        pd = 1'b0;
         expect_ready("restart after pd rose one edge short of ready");
         power_down();
     endtask
@@ -324,7 +320,7 @@ module wake_seq_tb;
             foreach (offsets[i]) begin
                 // pd falls next to the edge
                 near_edge(falling, offsets[i]);
-                set_pd(1'b0);
+                pd = 1'b0;
                 if (falling || offsets[i] >= 2.0 * WINDOW || offsets[i] <= -2.0 * WINDOW) begin
                     // The next rising edge is the first one, with no doubt
                     expect_ready($sformatf("pd fell %0.3f ns from a %s edge", offsets[i], falling ? "falling" : "rising"));
@@ -335,7 +331,7 @@ module wake_seq_tb;
 
                 // pd rises next to the same kind of edge
                 near_edge(falling, offsets[i]);
-                set_pd(1'b1);
+                pd = 1'b1;
                 #(SETTLE);
                 check(ready === 1'b0 && pre === 1'b1, $sformatf("pd rising %0.3f ns from an edge did not clear ready", offsets[i]));
                 idle_cycles(3);
@@ -349,7 +345,7 @@ module wake_seq_tb;
         // Stopped low and high during the count, then after ready
         for (int level = 0; level < 2; level++) begin
             near_edge(1'b0, 0.5 * PERIOD);
-            set_pd(1'b0);
+            pd = 1'b0;
             fork
                 expect_ready($sformatf("count across a clock stop at level %0d", level));
                 begin
@@ -378,7 +374,7 @@ module wake_seq_tb;
         // Released with the clock stopped, counted from the restart
         clock_stop();
         #(3.0 * PERIOD);
-        set_pd(1'b0);
+        pd = 1'b0;
         #(5.0 * PERIOD);
         check(ready === 1'b0 && pre === 1'b1, "outputs moved with pd low and no clock");
         clock_start();
@@ -392,22 +388,22 @@ module wake_seq_tb;
         foreach (widths[i]) begin
             // During the count
             near_edge(1'b0, 0.5 * PERIOD);
-            set_pd(1'b0);
+            pd = 1'b0;
             idle_cycles(N / 2 + 1);
             near_edge(1'b0, 0.05 * PERIOD);
-            set_pd(1'b1);
+            pd = 1'b1;
             #(widths[i]);
-            set_pd(1'b0);
+            pd = 1'b0;
             expect_ready($sformatf("%0.0f ns pulse during the count", widths[i]));
 
             // After ready, across a rising edge
             idle_cycles(2);
             near_edge(1'b0, -0.5 * widths[i]);
-            set_pd(1'b1);
+            pd = 1'b1;
             #(SETTLE);
             check(ready === 1'b0, $sformatf("%0.0f ns pulse did not clear ready", widths[i]));
             #(widths[i] - SETTLE);
-            set_pd(1'b0);
+            pd = 1'b0;
             expect_ready($sformatf("%0.0f ns pulse after ready", widths[i]));
             power_down();
         end
@@ -430,13 +426,13 @@ module wake_seq_tb;
             case (next_random(8))
                 0, 1, 2, 3: begin
                     #(next_random(3_000_000) * 0.001);
-                    set_pd(!pd);
+                    pd = !pd;
                 end
                 4: begin
                     if (clock_run !== 1'b1)
                         clock_start();
                     near_edge(next_random(2), (next_random(6001) - 3000.0) * 0.001);
-                    set_pd(!pd);
+                    pd = !pd;
                 end
                 5: begin
                     clock_stop();

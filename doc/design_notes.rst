@@ -307,3 +307,48 @@ budget is per branch; the table groups its branches by the block that carries th
 The input copies draw their current from node 2 and the sum, so they are counted in the
 blocks that feed those nodes. The analog total of 176 µA is 317.5 µW at 1.8 V, under the
 plan's 360 µW and the limit of 400 µW.
+
+The sequencer's bench
+---------------------
+
+The logic bench (``benches/logic.py``, ``make logic``) runs wake_seq in Icarus against a
+reference model written apart from the RTL (``benches/wake_seq_model.sv``). The model
+counts clock rising edges from the fall of pd and predicts ready after 2 + N of them,
+with pre = not ready and pre_b = ready. A rising edge within 1 ns of the pd fall may or
+may not be taken by the sequencer, so the model keeps two counts and accepts ready from
+either. The testbench compares the outputs with the model 5 ns after every clock edge
+and every pd edge, fails any output change with no clock or pd edge in the 5 ns before
+it, any X or Z on an output once pd has been asserted, and any gated clock edge while pd
+is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+   * - reset_clock_running, reset_clock_unknown
+     - every input and state unknown at time zero, pd asserted with the clock running or still unknown
+   * - ready_after_2_plus_n
+     - pd falls in each clock phase, ready counted in clock edges
+   * - pd_asynchronous
+     - pd rises in each phase and with the clock stopped, no gated clock edge for six cycles
+   * - pd_during_count
+     - pd rises during the count and one edge short of ready, then the count restarts
+   * - pd_near_clock_edge
+     - pd falls and rises at ±20 ns, ±2 ns, ±5 ps, ±1 ps and 0 from both clock edges
+   * - clock_stopped
+     - the clock held low and high for 20 µs during the count and after ready, pd released with no clock
+   * - short_pd_pulse
+     - pulses of 20, 100, 400 and 900 ns during the count and across a rising edge after ready
+   * - random_sequence
+     - 400 steps of a fixed-seed xorshift sequence of pd edges, edge offsets and clock stops
+
+Each testbench runs twice, once for each reset case, on the RTL at N = 12, 3 and 1 and on
+the synthesised netlist (``build/wake_seq/wake_seq.v``, N = 12) with the kit's functional
+cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``FUNCTIONAL`` and
+``UNIT_DELAY=#1``). The gate-level run is the meaningful reset test, because the kit's
+flops and clock-gate latch carry X pessimistically. The script prints the total of failed
+checks as ``failures`` and exits non-zero when a tool, a compilation, a run or a summary
+line is missing. The planted fault ``wake_seq_early_ready.patch`` takes the terminal count
+one lower and gave 1098 failed checks over the eight runs, 130 of them in each gate-level
+run.
