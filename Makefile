@@ -14,7 +14,7 @@ include mk/wake_seq.mk
 include mk/layout.mk
 include mk/wake_seq_flow.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings record
+.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings record datasheet-plots
 
 all: netlists wake_seq clock layout characterise
 
@@ -89,3 +89,8 @@ record: netlists wake_seq clock layout
 	    cat build/signoff/$$name/spec/table.md; } > runs/signoff_$$name.md; \
 	  tail -n 1 build/record_$$name.log; \
 	done
+
+# datasheet plots from the last signoff run of caiman_phase; RUN names that run on each plot
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff/caiman_phase" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/caiman_phase --label "$(RUN)" --out doc

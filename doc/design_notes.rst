@@ -352,3 +352,45 @@ checks as ``failures`` and exits non-zero when a tool, a compilation, a run or a
 line is missing. The planted fault ``wake_seq_early_ready.patch`` takes the terminal count
 one lower and gave 1098 failed checks over the eight runs, 130 of them in each gate-level
 run.
+
+The error and noise model
+-------------------------
+
+The model (``model/section.py``) is the filter's state-space form with one first-order lag
+for each path, and ``benches/fit_model.py`` fits it at each corner from block fixtures:
+the three cells with their inputs swept about the state's level, the input mirror from the
+pick-off source, ``sum_mirror`` driven at its ports with the cells' currents, the drains on
+each state node at 100 kHz, and the kit's capacitors and lead resistors on their own. The
+model's crossing then lands within 0.10 % to 0.35 % of the analog level's own.
+
+Forced state nodes that found no operating point
+   Our first node fit forced n1 and n2 with sources while every cell read its own held
+   input. ngspice found no operating point (gmin and source stepping both failed) and
+   gave a negative conductance on node 1. We now take each node's conductance from the
+   drains that sit on it, on their own fixtures, and its capacitance from the kit's parts
+   plus the cells' input capacitance.
+
+Bench script shadowing the model package
+   The bench was first called ``benches/model.py``, and a test that puts ``benches/`` on
+   the import path then imported it in place of the ``model`` package. The script is now
+   ``benches/fit_model.py``.
+
+The sequencer's flow
+--------------------
+
+``wake_seq`` goes through the kit's stock OpenROAD flow (``make flow``) with CORNERS =
+slow fast and the ss_n40C_1v60 and ff_n40C_1v95 views, which bracket the 1.7 V to 1.9 V
+supply. At 1.60 V the cells are slower cold than hot. The SDC sets a 5 % derate, and pd is
+asynchronous, with a 10 ns max delay and no hold check. After routing, each corner is timed
+alone from the odb and the SPEF. The violation count adds detailed-route violations,
+antenna nets and the KLayout DRC of the final GDS. The routed core is 867 µm² with 44
+cells.
+
+Unconstrained clock-gate enable
+   With no input delay on pd, check_setup flagged the clock gate's GATE pin as
+   unconstrained. pd now has ``set_input_delay 0`` beside its max-delay and false-hold
+   exceptions.
+
+Fill and tap cells with no Liberty entry
+   The leakage sum must still account for them. Their SPICE subcircuits hold no device,
+   which the leakage script checks before it counts them as zero.

@@ -49,8 +49,9 @@ follows sqrt(I0).
 
 ## Results
 
-The figures below are from `make record` on commit 7ecb036, whose tables are kept in
+The figures below are from the clean-clone CI run of commit 695a11a, whose tables are kept in
 `runs/signoff_caiman_phase.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`.
+The datasheet, `doc/datasheet.rst`, gives the same figures for an integrator.
 Every row of `signoff/caiman_phase.toml` simulates the whole circuit with `gm_cell` and
 `sum_mirror` from their extracted layouts (capacitance only) and the other blocks from their
 schematics, with junction areas and estimated wire loads. signoff's table calls these
@@ -78,13 +79,20 @@ in `signoff/pending` with their reasons and best figures.
 | settled after a power-up from zero | ≤ 30 µs | 28.5 µs | 28.5 µs (typical) | met |
 | tone phase after that power-up | −183° to −177° | −179.98° | −179.81° (slow_cold) | met |
 | output offset σ (stretch) | ≤ 50 nA | 1.28 µA | | missed |
-| model agreement, dynamic range, sequencer bench and flow | | | | not built |
+| model crossing against the transistors | ≤ 3% | 0.35% | 0.35% (typical) | met |
+| dynamic range, estimate from the model and .noise (stretch) | ≥ 50 dB | 38.1 dB | 37.9 dB (fast_hot) | missed |
+| sequencer bench failures | 0 | 0 | | met |
+| sequencer slack, slow and fast library, 5% derate | ≥ 0 ns | 0.65 ns slow, 0.19 ns fast | | met |
+| sequencer routing and DRC violations | 0 | 0 | | met |
 
 The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
 in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −46.1 dB at typical and
 −43.8 dB at fast_hot for 0.1 V peak against −40 dB. `sum_mirror` (6,110 µm²) holds its GM_c
-copy ratio within +0.19% to +0.24% against ±0.8%. The planted layout fault of `sum_mirror`
-and the planted power-down short of the replica filter are both caught.
+copy ratio within +0.19% to +0.24% against ±0.8%. Four planted faults are [[fault]] entries and are
+caught: a drain of `sum_mirror` on the wrong net (LVS), the power-down short of the replica
+filter (power-down current), one unit short in the input's copy to the sum, which moves the
+model's fitted gain a from 0.50 to 0.25 and fails the tone gain, and a sequencer counter that
+releases READY one cycle early (the sequencer bench).
 
 Each block's shortest bench was also run once at the crossings of the specification's
 ranges (ss at −40 °C and 1.7 V, ff at 85 °C and 1.7 V, ss with low passives and ff with high
@@ -100,15 +108,17 @@ crossings sit at the edge of the limit.
 | `spice/` | hand-written levels: `core`, `caiman_analog`, `caiman_phase` |
 | `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices |
 | `rtl/` | `wake_seq` and its clock gate in SystemVerilog |
-| `benches/` | ngspice decks, their post scripts, the loop and states benches |
+| `benches/` | ngspice decks, their post scripts, the loop, states and model benches, the sequencer's testbench |
 | `scripts/` | sequencer synthesis and netlist writer, clock and schematic writers, I0 range, layout pictures |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `runs/` | records of runs kept out of CI, each headed by its command |
-| `doc/` | design review, design notes and layout pictures |
+| `model/` | the Python state-space model of the section, its fits and its readers of ngspice output |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `wake_seq` |
+| `doc/` | datasheet and its plots, design review, design notes and layout pictures |
 | `tests/` | tests of the project's own measurement code and generators; planted faults in `tests/cases/faults/` |
 
 `xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `build/clock.inc`
-by `scripts/write_clock.py` and `benches/i0_range.inc` by `scripts/i0_range.py`. The other
+by `scripts/write_clock.py`, `benches/i0_range.inc` by `scripts/i0_range.py` and the datasheet plots `doc/datasheet_*.png` by `scripts/datasheet_plots.py`. The other
 schematics, the SPICE levels, the layout scripts and the decks are hand-written.
 
 ## Layout
@@ -134,8 +144,9 @@ stay in `spice/core.spice`, because the core's placement is not drawn.
 ## Building and testing
 
 The project needs `signoff`, the sign-off tool of this machine kind, together with ngspice
-45, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under
-`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+45, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest (matplotlib for the
+datasheet plots), and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
@@ -148,5 +159,9 @@ means that everything that failed is on `signoff/pending`.
 | `make headroom` | the least V_DS − V_dsat and its device at both ends of the range, every corner and both temperatures, into `runs/headroom.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into `runs/crossings.txt` |
 | `make record` | `signoff run` on every configuration, with each table kept in `runs/signoff_NAME.md` |
+| `make logic` | the sequencer's testbench in Icarus on the RTL (N = 12, 3, 1) and the gate-level netlist |
+| `make flow` | the stock OpenROAD flow of `wake_seq` into `build/flow`, with its slack and violations in `runs/wake_seq_flow.txt` |
+| `make leakage` | the sequencer's power-down leakage from Liberty, into `runs/wake_seq_leakage.txt` |
+| `make datasheet-plots` | the datasheet's plots from the last `signoff run` and the model (`RUN=` names the run on each plot) |
 
 `.ci/run` installs what the tests import and calls `make test`.
