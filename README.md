@@ -90,8 +90,8 @@ in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −46.1 dB at 
 −43.8 dB at fast_hot for 0.1 V peak against −40 dB. `sum_mirror` (6,110 µm²) holds its GM_c
 copy ratio within +0.19% to +0.24% against ±0.8%. Four planted faults are [[fault]] entries and are
 caught: a drain of `sum_mirror` on the wrong net (LVS), the power-down short of the replica
-filter (power-down current), one unit short in the input's copy to the sum, which moves the
-model's fitted gain a from 0.50 to 0.25 and fails the tone gain, and a sequencer counter that
+filter (power-down current), a unit of the input's copy to the sum with its gate on the
+wrong net, which moves the model's fitted gain a from 0.50 to 0.25 and fails the ripple, and a sequencer counter that
 releases READY one cycle early (the sequencer bench).
 
 Each block's shortest bench was also run once at the crossings of the specification's
