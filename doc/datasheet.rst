@@ -56,8 +56,10 @@ Rows with a temperature range are also run at −40 °C and 85 °C at every corn
 Performance
 -----------
 
-Run: the clean-clone CI run of commit 695a11a (``signoff run`` of
-``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. Worst is the
+Run: the clean-clone CI run of commit 624ecdf (``signoff run`` of
+``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
+from the rows of an earlier CI run of commit 695a11a, stopped during its fault runs, whose
+figures equal these. Worst is the
 worst corner against the limit.
 
 .. list-table::

@@ -49,7 +49,8 @@ follows sqrt(I0).
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 695a11a, whose tables are kept in
+The figures below are from the clean-clone CI run of commit 624ecdf (`.ci/run` with an
+empty HOME, exit 0 in 20 minutes on 8 cores), whose tables are kept in
 `runs/signoff_caiman_phase.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`.
 The datasheet, `doc/datasheet.rst`, gives the same figures for an integrator.
 Every row of `signoff/caiman_phase.toml` simulates the whole circuit with `gm_cell` and

@@ -1,4 +1,4 @@
-# make record: signoff run -j 8 signoff/gm_cell.toml, on commit 7ecb036
+# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit 624ecdf: signoff run -j 8 signoff/gm_cell.toml
 # verdict: SIGNOFF PASS gm_cell: 5 passed; not applicable: lef, rebuilt, goals, faults
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
