@@ -89,10 +89,10 @@ worst corner against the limit.
      -
      - transistors
      - met
-   * - Group delay at f0 (4Q/ω0)
+   * - Group delay at the crossing, nominal I0 (ideal 4Q/ω0 = 4.46 µs)
      - none
-     - 4.46 µs
-     -
+     - 4.37 µs
+     - 3.87 µs to 4.53 µs (crossings of 110.7 and 96.8 kHz)
      - model
      -
    * - Crossing at the lowest I0
