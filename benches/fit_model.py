@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -267,7 +268,11 @@ def ac_table(path, names, rows):
     return table["frequency"], table
 
 
-def build_section(folder, op, analog_log):
+def copy_from(frequency, table, name):
+    return fit.lag(at(frequency, table, name, 1e3), at(frequency, table, name, F_LAG), F_LAG)
+
+
+def build_section(folder, op):
     """Fitted section from the block and node runs."""
     sweep = np.linspace(-0.2, 0.2, 81)
     dc = read_table(folder / "cells_dc.txt", ["cell_a", "cell_b", "cell_c"], rows=81)
@@ -277,19 +282,19 @@ def build_section(folder, op, analog_log):
     fitted = {}
     for tag, v_op in (("a", op["v2"]), ("b", op["v1"]), ("c", op["v2"])):
         cell = fit.fit_cell(sweep + v_op, dc["cell_" + tag], v_op, abs(op["io_" + tag]))
-        delay = fit.lag(at(f, cells, "y" + tag, 1e3), at(f, cells, "y" + tag, F_LAG), F_LAG).delay
+        delay = copy_from(f, cells, "y" + tag).delay
         fitted[tag] = sec.Cell(cell.beta, cell.vt, cell.i0, cell.v_op, cell.curvature, delay)
     c_in = {tag: at(f, cells, f"x{tag}_im", F_LAG) / (2 * math.pi * F_LAG) for tag in "abc"}
 
     f_in, inputs = ac_table(folder / "input_ac.txt", ["w_re", "w_im", "a_re", "a_im"], 31)
-    copies = {name: fit.lag(at(f_in, inputs, name, 1e3), at(f_in, inputs, name, F_LAG), F_LAG) for name in ("w", "a")}
+    copies = {name: copy_from(f_in, inputs, name) for name in ("w", "a")}
     f_b, table = ac_table(folder / "copy_b_ac.txt", ["b_re", "b_im"], 31)
-    copies["b"] = fit.lag(at(f_b, table, "b", 1e3), at(f_b, table, "b", F_LAG), F_LAG)
+    copies["b"] = copy_from(f_b, table, "b")
     f_c, table = ac_table(folder / "copy_c_ac.txt", ["cn_re", "cn_im", "cs_re", "cs_im"], 31)
-    copies["c_node"] = fit.lag(at(f_c, table, "cn", 1e3), at(f_c, table, "cn", F_LAG), F_LAG)
-    c_path = fit.lag(at(f_c, table, "cs", 1e3), at(f_c, table, "cs", F_LAG), F_LAG)
+    copies["c_node"] = copy_from(f_c, table, "cn")
+    c_path = copy_from(f_c, table, "cs")
     f_o, table = ac_table(folder / "copy_out_ac.txt", ["o_re", "o_im"], 31)
-    copies["out"] = fit.lag(at(f_o, table, "o", 1e3), at(f_o, table, "o", F_LAG), F_LAG)
+    copies["out"] = copy_from(f_o, table, "o")
     copies["c_sum"] = sec.Copy(c_path.gain / copies["out"].gain, max(0.0, c_path.delay - copies["out"].delay))
 
     # node conductance from the drains on each state at the crossing, capacitance from the kit's parts and the cell inputs
@@ -336,6 +341,8 @@ def main():
         log = run(folder, "analog", text)
         op = read_figures(log, list(OP_NAMES), prefix="op_")
         noise = read_figures(log, ["noise_out", "noise_r1", "noise_r2"])
+        if min(noise.values()) <= 0:
+            raise BenchError(f"no output noise, or a lead resistor without noise: {noise}")
         frequency, analog = ac_table(folder / "analog_ac.txt", ["h_re", "h_im"], 151)
         h = analog["h_re"] + 1j * analog["h_im"]
         f180_transistors = sec.crossing(frequency, sec.unwrapped_phase_deg(h))
@@ -343,7 +350,7 @@ def main():
         # the blocks on their own fixtures
         run(folder, "blocks", blocks_deck(header, cells_path, op, i0))
 
-        section = build_section(folder, op, log)
+        section = build_section(folder, op)
         f180_model = sec.f180(section)
         tone_peak = largest_tone(section)
     except (KeyError, OSError, BenchError, OutputError, sec.ModelError) as error:
@@ -352,7 +359,7 @@ def main():
 
     noise_rms = noise["noise_out"]
     dr_db = 20 * math.log10(tone_peak / math.sqrt(2) / noise_rms)
-    (folder / "section.json").write_text(json.dumps(section_dict(section), indent=1))
+    (folder / "section.json").write_text(json.dumps(asdict(section), indent=1))
     print(f"f180_transistors_khz = {f180_transistors / 1e3:.4f}")
     print(f"f180_model_khz = {f180_model / 1e3:.4f}")
     print(f"f180_err_pct = {abs(f180_model / f180_transistors - 1) * 100:.4f}")
@@ -373,11 +380,6 @@ def main():
     print(f"dr_db = {dr_db:.2f}")
     print(f"dr_4ua_db = {20 * math.log10(4e-6 / math.sqrt(2) / noise_rms):.2f}")
     return 0
-
-
-def section_dict(section):
-    from dataclasses import asdict
-    return asdict(section)
 
 
 if __name__ == "__main__":

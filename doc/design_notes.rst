@@ -351,7 +351,7 @@ flops and clock-gate latch carry X pessimistically. The script prints the total 
 checks as ``failures`` and exits non-zero when a tool, a compilation, a run or a summary
 line is missing. The planted fault ``wake_seq_early_ready.patch`` takes the terminal count
 one lower and gave 1098 failed checks over the eight runs, 130 of them in each gate-level
-run.
+run (``signoff sim`` of the logic bench on a patched copy of commit 188c8ef).
 
 The error and noise model
 -------------------------
@@ -361,7 +361,8 @@ for each path, and ``benches/fit_model.py`` fits it at each corner from block fi
 the three cells with their inputs swept about the state's level, the input mirror from the
 pick-off source, ``sum_mirror`` driven at its ports with the cells' currents, the drains on
 each state node at 100 kHz, and the kit's capacitors and lead resistors on their own. The
-model's crossing then lands within 0.10 % to 0.35 % of the analog level's own.
+model's crossing then lands within 0.10 % to 0.35 % of the analog level's own (clean-clone
+CI run of 624ecdf).
 
 Forced state nodes that found no operating point
    Our first node fit forced n1 and n2 with sources while every cell read its own held
@@ -394,3 +395,10 @@ Unconstrained clock-gate enable
 Fill and tap cells with no Liberty entry
    The leakage sum must still account for them. Their SPICE subcircuits hold no device,
    which the leakage script checks before it counts them as zero.
+
+Planted fault on a long bench
+   The first planted fault of the input's sum copy removed MS2 and was aimed at the tone
+   gain. The trim bench probes MS2 by name, so only the 15-minute tone transient could
+   judge it, and the CI run of 695a11a passed 30 minutes in its fault runs. The fault now
+   labels MS2's gate vss, so the device stays and the ripple row on the short trim bench
+   fails (9.95 dB at typical, ``runs/model_fault.txt``).

@@ -1,6 +1,6 @@
 """Second-order current-mode all-pass section as a state-space model."""
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -296,7 +296,3 @@ def ideal(f0=100e3, q=0.7, c1=20e-12, i0=4e-6, v_op=0.9, vt=0.5):
     return Section(cell_a=cell, cell_b=cell, cell_c=cell,
                    node1=Node(0.0, c1), node2=Node(0.0, q * q * c1),
                    w=Copy(0.25), a=Copy(0.5), b=Copy(1.0), c_node=Copy(1.0), c_sum=Copy(4.0), out=Copy(2.0))
-
-
-def with_changes(section, **changes):
-    return replace(section, **changes)

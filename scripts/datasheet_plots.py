@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -29,10 +30,9 @@ def load_section(path):
 
 
 def with_i0(section, scale):
-    cells = {k: sec.Cell(c.beta, c.vt, c.i0 * scale, c.v_op, c.curvature, c.delay)
-             for k, c in (("cell_a", section.cell_a), ("cell_b", section.cell_b), ("cell_c", section.cell_c))}
-    return sec.Section(**cells, node1=section.node1, node2=section.node2, w=section.w, a=section.a, b=section.b,
-                       c_node=section.c_node, c_sum=section.c_sum, out=section.out, i_in=section.i_in)
+    cells = {name: replace(getattr(section, name), i0=getattr(section, name).i0 * scale)
+             for name in ("cell_a", "cell_b", "cell_c")}
+    return replace(section, **cells)
 
 
 def phase_plot(run, label, out):
@@ -138,6 +138,7 @@ def main():
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     phase_plot(run, args.label, out / "datasheet_phase.png")
     tuning_plot(run, args.label, "benches/i0_range.inc", out / "datasheet_tuning.png")
     wake_plot(run, args.label, out / "datasheet_wake.png")
