@@ -14,9 +14,9 @@ include mk/wake_seq.mk
 include mk/layout.mk
 include mk/wake_seq_flow.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range clock spread300 headroom crossings record datasheet-plots
+.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom crossings record datasheet-plots
 
-all: netlists wake_seq clock layout characterise
+all: netlists wake_seq layout characterise
 
 netlists: $(NETLISTS)
 
@@ -26,17 +26,11 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	test -s $@
 
-clock: build/clock.inc
-
-build/clock.inc: scripts/write_clock.py
-	mkdir -p build
-	$(PYTHON) $< --output $@
-
 # main job: crossing, I0 and ripple at the typical corner
-characterise: netlists wake_seq clock layout
+characterise: netlists wake_seq layout
 	signoff sim signoff/caiman_phase.toml trim --corner typical
 
-test: netlists wake_seq clock layout pytest signoff pending
+test: netlists wake_seq layout pytest signoff pending
 
 pytest:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests
@@ -71,14 +65,14 @@ headroom: netlists
 	done | tee -a runs/headroom.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
-crossings: netlists wake_seq clock layout
+crossings: netlists wake_seq layout
 	mkdir -p runs
 	echo '# make crossings: signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives' > runs/crossings.txt
 	signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives \
 	  --out build/crossings -j $(JOBS) | tee -a runs/crossings.txt
 
 # the whole sign-off of every configuration, with each table kept in runs/ for the docs
-record: netlists wake_seq clock layout
+record: netlists wake_seq layout
 	mkdir -p runs
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \

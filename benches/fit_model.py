@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, section as sec  # noqa: E402
-from model.ngspice import OutputError, read_figures, read_table  # noqa: E402
+from model.ngspice import OutputError, SimulationError, read_figures, read_table, run_batch as run  # noqa: E402
 
 THD_LIMIT_DB = -40.0
 TONE_HZ = 50e3
@@ -245,17 +244,6 @@ wrdata nodes_ac.txt y1_re y1_im y2_re y2_im
 """
 
 
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log):
-        raise BenchError(f"ngspice failed on {deck.name}, see {name}.log")
-    return log
-
-
 def at(frequency, table, name, f):
     k = int(np.argmin(np.abs(np.log(frequency / f))))
     if abs(math.log(frequency[k] / f)) > 1e-3:
@@ -353,7 +341,7 @@ def main():
         section = build_section(folder, op)
         f180_model = sec.f180(section)
         tone_peak = largest_tone(section)
-    except (KeyError, OSError, BenchError, OutputError, sec.ModelError) as error:
+    except (KeyError, OSError, BenchError, OutputError, SimulationError, sec.ModelError) as error:
         print(f"fit_model.py: error: {error}", file=sys.stderr)
         return 1
 

@@ -11,15 +11,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ["benches/wake_seq_tb.sv", "benches/wake_seq_model.sv"]
 RTL = ["rtl/wake_clock_gate.sv", "rtl/wake_seq.sv"]
+TOP = "rtl/wake_seq.sv"
+PARAMETERS = ("PRECHARGE_CYCLES", "READY_CYCLES")
 NETLIST = "build/wake_seq/wake_seq.v"
 CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 CELL_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 
-# The netlist is synthesised at the default N = 12 only
-BUILDS = {"rtl_n12": ("rtl", 12), "rtl_n3": ("rtl", 3), "rtl_n1": ("rtl", 1), "gates_n12": ("gates", 12)}
+# Each build is a view and a (PRECHARGE_CYCLES, READY_CYCLES) set. None takes the
+# defaults of the RTL, the only set the netlist is synthesised at.
+BUILDS = {"rtl_default": ("rtl", None), "rtl_1_2": ("rtl", (1, 2)), "rtl_3_5": ("rtl", (3, 5)),
+          "gates_default": ("gates", None)}
 RESETS = {"clock_running": [], "clock_unknown": ["+clock_unknown"]}
-CASES = ["ready_after_2_plus_n", "pd_asynchronous", "pd_during_count", "pd_near_clock_edge",
+CASES = ["release_then_ready", "pd_asynchronous", "pd_during_count", "pd_near_clock_edge",
          "clock_stopped", "short_pd_pulse", "random_sequence"]
 
 # A run is allowed far more than it needs (well under a second), so that a hang fails
@@ -33,6 +37,21 @@ FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 
 class BenchError(Exception):
     pass
+
+
+def rtl_defaults(path=None):
+    """Default (PRECHARGE_CYCLES, READY_CYCLES) of the RTL."""
+    path = Path(path or ROOT / TOP)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    text = path.read_text()
+    values = []
+    for name in PARAMETERS:
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise BenchError(f"{path.name}: {len(found)} defaults of {name}, expected one")
+        values.append(int(found[0]))
+    return tuple(values)
 
 
 def read_log(text, reset_case):
@@ -110,12 +129,18 @@ def sources(view):
     return ["-DGATE_LEVEL"] + CELL_DEFINES, BENCH + [NETLIST] + [str(path) for path in models]
 
 
+def build_parameters(name):
+    view, values = BUILDS[name]
+    return dict(zip(PARAMETERS, values or rtl_defaults()))
+
+
 def compile_bench(name, folder):
-    view, n = BUILDS[name]
+    view, _ = BUILDS[name]
     defines, files = sources(view)
+    parameters = [f"-Pwake_seq_tb.{key}={value}" for key, value in build_parameters(name).items()]
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.compile.log"
-    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", f"-Pwake_seq_tb.N={n}",
+    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *parameters,
               *defines, "-o", str(image), *files], log)
     if view == "rtl" and log.read_text().strip():
         raise BenchError(f"iverilog warned on the RTL; see {log}")
@@ -146,6 +171,7 @@ def main(argv=None):
 
         total = 0
         for name in builds:
+            print(f"{name}: " + ", ".join(f"{key} {value}" for key, value in build_parameters(name).items()))
             image = compile_bench(name, folder)
             for reset in RESETS:
                 log, (checks, failures) = run_bench(name, reset, image, folder)

@@ -93,14 +93,19 @@ def _record(t, x):
     return t, x
 
 
+def _whole(count):
+    """True for a finite whole number of at least 1."""
+    return bool(np.isfinite(count) and count >= 1 and int(count) == count)
+
+
 # Tones
 
-def _last_periods(t, x, freq, periods, points=POINTS_PER_PERIOD):
-    """Uniform samples over the last whole periods of a record, DC removed."""
+def _period_samples(t, x, freq, periods, points=POINTS_PER_PERIOD):
+    """Uniform samples over the last whole periods of a record."""
     t, x = _record(t, x)
-    if freq <= 0:
+    if not 0 < freq < np.inf:
         raise MeasureError(f"frequency must be positive, got {freq}")
-    if periods < 1 or int(periods) != periods:
+    if not _whole(periods):
         raise MeasureError(f"periods must be a whole number of at least 1, got {periods}")
     if points < 64:
         raise MeasureError(f"{points} points per period, at least 64 needed")
@@ -110,7 +115,12 @@ def _last_periods(t, x, freq, periods, points=POINTS_PER_PERIOD):
         raise MeasureError(f"record holds {held:.3f} periods of {freq:g} Hz, {periods} needed")
     count = int(periods) * points
     grid = t[-1] - span + np.arange(count) * (span / count)
-    samples = np.interp(grid, t, x)
+    return grid, np.interp(grid, t, x)
+
+
+def _last_periods(t, x, freq, periods, points=POINTS_PER_PERIOD):
+    """Uniform samples over the last whole periods of a record, DC removed."""
+    grid, samples = _period_samples(t, x, freq, periods, points)
     return grid, samples - samples.mean()
 
 
@@ -233,6 +243,77 @@ def settle_time(t, x, t0, final_window, tol, period=None):
     if settled > window_start:
         raise MeasureError(f"settles at {settled:.6g} s, inside the final window")
     return float(settled)
+
+
+def _harmonic_basis(times, freq, harmonics):
+    """Columns 1, cos(k w t) and sin(k w t) for k = 1 to harmonics."""
+    phase = 2 * np.pi * freq * np.outer(times, np.arange(1, harmonics + 1))
+    return np.hstack((np.ones((len(times), 1)), np.cos(phase), np.sin(phase)))
+
+
+def periodic_settle_time(t, x, t0, freq, periods=3, harmonics=5, tol=0.01):
+    """First time after t0 from which x stays within tol * |mean| of its steady state.
+
+    The steady state is a least-squares fit of a mean and the first harmonics
+    of freq to the last whole periods of the record, so an error of level,
+    amplitude or phase all count. Returns the settle time and the fit's own
+    residual, the largest |x - steady| over the fit window relative to |mean|.
+    Raises if the fit window does not start after t0, if x never settles or
+    settles only inside the fit window, or if the residual exceeds tol / 4,
+    because the settle time is then lost in the error of the fit.
+    """
+    t, x = _record(t, x)
+    if not _whole(harmonics):
+        raise MeasureError(f"harmonics must be a whole number of at least 1, got {harmonics}")
+    if not 0 < tol < np.inf:
+        raise MeasureError(f"tolerance must be positive, got {tol}")
+    harmonics = int(harmonics)
+
+    # fit window
+    grid, samples = _period_samples(t, x, freq, periods, max(POINTS_PER_PERIOD, 4 * harmonics))
+    start = grid[0]
+    if start <= t0:
+        raise MeasureError(f"fit window of {periods} periods starts at {start:.6g} s, "
+                           f"not after {t0:.6g} s")
+    basis = _harmonic_basis(grid, freq, harmonics)
+    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    mean = coefficients[0]
+    if mean == 0:
+        raise MeasureError("mean is zero, so a relative tolerance has no meaning")
+    band = tol * abs(mean)
+
+    # error from t0 on
+    times, values = _from(t, x, t0)
+    error = values - _harmonic_basis(times, freq, harmonics) @ coefficients
+    fit_error = np.concatenate((samples - basis @ coefficients, error[times >= start]))
+    residual = float(np.abs(fit_error).max() / abs(mean))
+
+    # last exit from the band
+    outside = np.flatnonzero(np.abs(error) > band)
+    settled = float(t0)
+    if len(outside):
+        last = outside[-1]
+        if last == len(times) - 1:
+            raise MeasureError(f"never settles within {tol:g} of the steady state "
+                               f"(mean {mean:.6g})")
+        edge = np.sign(error[last]) * band
+        fraction = (edge - error[last]) / (error[last + 1] - error[last])
+        settled = float(times[last] + fraction * (times[last + 1] - times[last]))
+        if settled >= start:
+            raise MeasureError(f"settles at {settled:.6g} s, inside the fit window "
+                               f"from {start:.6g} s")
+
+    if residual > tol / 4:
+        raise MeasureError(f"fit residual is {residual:.3g} of the mean, over a quarter "
+                           f"of the {tol:g} band")
+    return settled, residual
+
+
+def extremes(t, x, t0):
+    """Least and greatest value of x from t0 to the end of the record."""
+    t, x = _record(t, x)
+    values = _from(t, x, t0)[1]
+    return float(values.min()), float(values.max())
 
 
 def falling_edge(t, x):

@@ -3,10 +3,11 @@
 
 import measure
 
-FINAL_WINDOW = 10e-6
 TOLERANCE = 0.01
 TONE_HZ = 100e3
-PHASE_PERIODS = 2
+HARMONICS = 5
+PERIODS = 2
+MEAN_WINDOW = 10e-6
 
 
 def figures():
@@ -18,13 +19,18 @@ def figures():
     # PD falling edge, after its ramp with the supply
     pd_fall = measure.falling_edge(t, pd)
 
-    # settling, tone averaged over each trailing period
-    settled = measure.settle_time(t, iout, pd_fall, FINAL_WINDOW, TOLERANCE, 1 / TONE_HZ)
+    # settling onto the steady state, a mean and five harmonics fitted over the last periods
+    settled, residual = measure.periodic_settle_time(t, iout, pd_fall, TONE_HZ, PERIODS,
+                                                     HARMONICS, TOLERANCE)
 
-    # The phase is read over the last periods of the same run, so a dead or
-    # second state that settles still fails its window.
-    phase, gain = measure.phase_gain(t, iin, iout, TONE_HZ, PHASE_PERIODS)
-    return {"settle_us": (settled - pd_fall) * 1e6, "phase_deg": phase, "gain_db": gain}
+    # The phase is read over the same last periods, so a dead or second state
+    # that settles still fails its window.
+    phase, gain = measure.phase_gain(t, iin, iout, TONE_HZ, PERIODS)
+
+    # trailing-mean settling, the older figure, kept beside the new one for comparison
+    settled_mean = measure.settle_time(t, iout, pd_fall, MEAN_WINDOW, TOLERANCE, 1 / TONE_HZ)
+    return {"settle_us": (settled - pd_fall) * 1e6, "fit_residual_pct": residual * 100,
+            "phase_deg": phase, "gain_db": gain, "settle_mean_us": (settled_mean - pd_fall) * 1e6}
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 .include ../spice/caiman_analog.spice
 .include ../build/wake_seq/wake_seq.spice
 .include i0_range.inc
-.include ../build/clock.inc
+* the clock's first edge is 0.25 us in, and PD falls at 2 us
+.param clock_start=0.25u
+.include clock.inc
 .csparam supply_a={vdd}
 .csparam supply_d={vddd}
 

@@ -2,9 +2,11 @@
 """Operating point of caiman_analog from states held low and high, against the state reached from a power-up."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.ngspice import SimulationError, run_batch  # noqa: E402
 
 CELLS = ["replica_bias", "input_mirror", "sum_mirror", "precharge"]
 CELL_NODES = ["r", "q", "a", "b", "d2", "g", "p4", "ex", "yr", "oh", "ol", "kb"]
@@ -86,17 +88,12 @@ def largest_difference(reference, other):
 
 
 def run(folder, name, text):
-    path = folder / f"states_{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"states_{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^error", log):
-        raise StateError(f"ngspice failed on {path.name}")
-    # A failed operating point becomes a transient one and may not be settled, so it fails here.
-    if re.search(r"(?i)source stepping failed|transient op", log) and name != "powerup":
-        raise StateError(f"{name}: the operating point did not converge")
-    return log
+    # The power-up starts with uic and has no operating point; every other deck's
+    # operating point must converge on its own.
+    try:
+        return run_batch(folder, f"states_{name}", text, fallback=name == "powerup")
+    except SimulationError as error:
+        raise StateError(str(error)) from None
 
 
 def main():

@@ -3,20 +3,25 @@
 `timescale 1ns / 1ps
 
 module wake_seq_model #(
-    parameter int N = 12,
+    parameter int PRECHARGE_CYCLES = 0,
+    parameter int READY_CYCLES = 0,
     parameter realtime WINDOW = 1.0
 ) (
     input  logic clk,
     input  logic pd,
     output logic defined,
+    output logic released_least,
+    output logic released_most,
     output logic ready_least,
     output logic ready_most
 );
 
-    // Ready follows 2 + N clock rising edges after pd falls. A rising edge within
-    // WINDOW of the pd fall may or may not be taken by the sequencer, so we count
-    // the edges that must have been taken (least) and those that may have been
-    // (most), and ready may follow either count.
+    // The precharge is released on the (2 + PRECHARGE_CYCLES)th clock rising
+    // edge after pd falls and ready rises on the (2 + READY_CYCLES)th. A rising
+    // edge within WINDOW of the pd fall may or may not be taken by the
+    // sequencer, so we count the edges that must have been taken (least) and
+    // those that may have been (most). Both outputs must then follow the same
+    // one of the two counts.
     logic    awake = 1'b0;
     int      least = 0;
     int      most = 0;
@@ -63,7 +68,9 @@ module wake_seq_model #(
         clk_before = clk;
     end
 
-    assign ready_least = awake && least >= N + 2;
-    assign ready_most = awake && most >= N + 2;
+    assign released_least = awake && least >= PRECHARGE_CYCLES + 2;
+    assign released_most = awake && most >= PRECHARGE_CYCLES + 2;
+    assign ready_least = awake && least >= READY_CYCLES + 2;
+    assign ready_most = awake && most >= READY_CYCLES + 2;
 
 endmodule

@@ -4,7 +4,9 @@
 
 module wake_seq_tb;
 
-    parameter int N = 12;
+    // Set by benches/logic.py, from the RTL defaults for the netlist
+    parameter int PRECHARGE_CYCLES = 0;
+    parameter int READY_CYCLES = 0;
 
     localparam realtime HALF = 500.0;
     localparam realtime PERIOD = 2 * HALF;
@@ -20,7 +22,7 @@ module wake_seq_tb;
     logic pre, pre_b, ready;
     logic gated_clk;
 
-    logic defined, ready_least, ready_most;
+    logic defined, released_least, released_most, ready_least, ready_most;
 
     // Device under test
 `ifdef GATE_LEVEL
@@ -33,7 +35,10 @@ module wake_seq_tb;
     );
     assign gated_clk = dut.\clock_gate.gated_clk ;
 `else
-    wake_seq #(.N(N)) dut (
+    wake_seq #(
+        .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
+        .READY_CYCLES    (READY_CYCLES)
+    ) dut (
         .clk  (clk),
         .pd   (pd),
         .pre  (pre),
@@ -43,12 +48,18 @@ module wake_seq_tb;
     assign gated_clk = dut.gated_clk;
 `endif
 
-    wake_seq_model #(.N(N), .WINDOW(WINDOW)) model (
-        .clk        (clk),
-        .pd         (pd),
-        .defined    (defined),
-        .ready_least(ready_least),
-        .ready_most (ready_most)
+    wake_seq_model #(
+        .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
+        .READY_CYCLES    (READY_CYCLES),
+        .WINDOW          (WINDOW)
+    ) model (
+        .clk           (clk),
+        .pd            (pd),
+        .defined       (defined),
+        .released_least(released_least),
+        .released_most (released_most),
+        .ready_least   (ready_least),
+        .ready_most    (ready_most)
     );
 
     // Bookkeeping
@@ -92,13 +103,16 @@ module wake_seq_tb;
     endfunction
 
     // Comparison with the model
+    // pre_b and ready must both follow the least count or both the most.
     task automatic compare;
         string outputs;
-        outputs = $sformatf("pre=%b pre_b=%b ready=%b, model %b/%b", pre, pre_b, ready, ready_least, ready_most);
+        outputs = $sformatf("pre=%b pre_b=%b ready=%b, model pre_b %b/%b ready %b/%b",
+                            pre, pre_b, ready, released_least, released_most, ready_least, ready_most);
         check(defined, "the model has no state");
         check(known(pre) && known(pre_b) && known(ready), {"unknown output: ", outputs});
-        check(ready === ready_least || ready === ready_most, {"ready differs from the model: ", outputs});
-        check(pre_b === ready && pre === !ready, {"pre and pre_b do not follow ready: ", outputs});
+        check({pre_b, ready} === {released_least, ready_least} || {pre_b, ready} === {released_most, ready_most},
+              {"outputs differ from the model: ", outputs});
+        check(pre === !pre_b, {"pre and pre_b are not complementary: ", outputs});
     endtask
 
     // Each clock or pd edge is compared once the outputs have settled, unless
@@ -138,10 +152,17 @@ module wake_seq_tb;
                   $sformatf("output went unknown (pre=%b pre_b=%b ready=%b)", pre, pre_b, ready));
         end
 
-    // No gated clock edge while pd is high
+    // The precharge is off before ready rises
+    always @(posedge ready)
+        if (checking)
+            check(pre === 1'b0 && pre_b === 1'b1, "ready rose while the precharge was on");
+
+    // No gated clock edge while pd is high or once ready is high
     always @(gated_clk)
-        if (checking && gated_clk === 1'b1)
+        if (checking && gated_clk === 1'b1) begin
             check(pd !== 1'b1 || $realtime - pd_rise < WINDOW, "gated clock rose while pd is high");
+            check(ready !== 1'b1, "gated clock rose while ready is high");
+        end
 
     // Clock
     logic clock_run = 1'b0;
@@ -178,23 +199,49 @@ module wake_seq_tb;
             #(PERIOD + offset);
     endtask
 
-    // Count clock rising edges from a pd fall until ready, and check 2 + N
-    task automatic expect_ready(input string what);
-        int edges;
+    // Count clock rising edges from a pd fall until the release and ready
+    task automatic expect_wake(input string what);
+        int edges, release_edge;
         edges = 0;
-        while (edges < N + 6) begin
+        release_edge = 0;
+        while (edges < READY_CYCLES + 6) begin
             @(posedge clk);
             edges++;
             #(SETTLE);
+            if (release_edge == 0 && pre === 1'b0)
+                release_edge = edges;
             if (ready === 1'b1)
                 break;
         end
-        check(edges == N + 2, $sformatf("%s: ready after %0d clock edges, expected %0d", what, edges, N + 2));
+        check(release_edge == PRECHARGE_CYCLES + 2,
+              $sformatf("%s: pre fell after %0d clock edges, expected %0d", what, release_edge, PRECHARGE_CYCLES + 2));
+        check(edges == READY_CYCLES + 2,
+              $sformatf("%s: ready after %0d clock edges, expected %0d", what, edges, READY_CYCLES + 2));
+    endtask
+
+    // Gated clock edges over a number of clock cycles
+    task automatic count_gated_edges(input int cycles, output int gated_edges);
+        int counted;
+        counted = 0;
+        fork
+            begin : counter
+                forever @(posedge gated_clk) counted++;
+            end
+            idle_cycles(cycles);
+        join_any
+        disable counter;
+        gated_edges = counted;
     endtask
 
     task automatic idle_cycles(input int count);
         repeat (count) @(posedge clk);
     endtask
+
+    // Clock edges after the pd fall at which the count is stopped, once before
+    // the release and once between the release and ready
+    function automatic int mid_count(input bit after_release);
+        return after_release ? (PRECHARGE_CYCLES + READY_CYCLES) / 2 + 2 : PRECHARGE_CYCLES / 2 + 1;
+    endfunction
 
     // Power down, away from the clock edges, for a few cycles
     task automatic power_down;
@@ -227,18 +274,25 @@ module wake_seq_tb;
         idle_cycles(4);
     endtask
 
-    task automatic ready_after_n_case;
-        start_case("ready_after_2_plus_n");
+    task automatic release_then_ready_case;
+        logic [2:0] held;
+        int gated_edges;
+        start_case("release_then_ready");
         near_edge(1'b0, 0.25 * PERIOD);
         pd = 1'b0;
-        expect_ready("pd fell in the high phase");
+        expect_wake("pd fell in the high phase");
         idle_cycles(4);
         power_down();
 
         near_edge(1'b0, 0.75 * PERIOD);
         pd = 1'b0;
-        expect_ready("pd fell in the low phase");
-        idle_cycles(4);
+        expect_wake("pd fell in the low phase");
+
+        // The sequencer idles once ready is high
+        held = {pre, pre_b, ready};
+        count_gated_edges(2 * READY_CYCLES + 4, gated_edges);
+        check(gated_edges == 0, $sformatf("%0d gated clock edges after ready", gated_edges));
+        check({pre, pre_b, ready} === held, "outputs moved after ready");
         power_down();
     endtask
 
@@ -250,66 +304,72 @@ module wake_seq_tb;
         for (int phase = 0; phase < 2; phase++) begin
             near_edge(1'b0, 0.5 * PERIOD);
             pd = 1'b0;
-            expect_ready("wake before power-down");
+            expect_wake("wake before power-down");
             near_edge(1'b0, (phase == 0 ? 0.2 : 0.7) * PERIOD);
             pd = 1'b1;
             #(SETTLE);
             check(ready === 1'b0 && pre === 1'b1 && pre_b === 1'b0,
                   $sformatf("pd did not clear ready and set pre at once (phase %0d)", phase));
-
-            // No gated clock edge while pd is high
-            gated_edges = 0;
-            fork
-                begin : counter
-                    forever @(posedge gated_clk) gated_edges++;
-                end
-                idle_cycles(6);
-            join_any
-            disable counter;
+            count_gated_edges(6, gated_edges);
             check(gated_edges == 0, $sformatf("%0d gated clock edges while pd is high", gated_edges));
         end
 
-        // During the count and with the clock stopped
-        near_edge(1'b0, 0.5 * PERIOD);
-        pd = 1'b0;
-        idle_cycles(N / 2 + 2);
-        #(0.1 * PERIOD);
-        clock_stop();
-        #(3.0 * PERIOD);
-        pd = 1'b1;
-        #(SETTLE);
-        check(ready === 1'b0 && pre === 1'b1, "pd did not clear the outputs with the clock stopped");
-        #(2.0 * PERIOD);
-        clock_start();
-        idle_cycles(3);
+        // During the count, before and after the release, with the clock stopped
+        for (int after_release = 0; after_release < 2; after_release++) begin
+            near_edge(1'b0, 0.5 * PERIOD);
+            pd = 1'b0;
+            idle_cycles(mid_count(after_release));
+            #(0.1 * PERIOD);
+            clock_stop();
+            #(3.0 * PERIOD);
+            check(pre === !after_release[0], $sformatf("pre is %b after %0d clock edges", pre, mid_count(after_release)));
+            pd = 1'b1;
+            #(SETTLE);
+            check(ready === 1'b0 && pre === 1'b1 && pre_b === 1'b0, "pd did not clear the outputs with the clock stopped");
+            #(2.0 * PERIOD);
+            clock_start();
+            idle_cycles(3);
+        end
     endtask
 
     task automatic pd_during_count_case;
         start_case("pd_during_count");
-        for (int stop_at = 1; stop_at <= N + 1; stop_at += (N > 4 ? 4 : 1)) begin
+        for (int stop_at = 1; stop_at <= READY_CYCLES + 1; stop_at++) begin
             near_edge(1'b0, 0.5 * PERIOD);
             pd = 1'b0;
             idle_cycles(stop_at);
             #(0.3 * PERIOD);
             pd = 1'b1;
+            #(SETTLE);
+            check(ready === 1'b0 && pre === 1'b1 && pre_b === 1'b0,
+                  $sformatf("pd rising after edge %0d did not clear the outputs at once", stop_at));
             idle_cycles(2);
             near_edge(1'b0, 0.6 * PERIOD);
             pd = 1'b0;
-            expect_ready($sformatf("restart after pd rose at edge %0d", stop_at));
+            expect_wake($sformatf("restart after pd rose at edge %0d", stop_at));
             power_down();
         end
 
-        // One edge short of ready
+        // One edge short of the release and of ready
+        pd_one_edge_short(PRECHARGE_CYCLES, "the release");
+        pd_one_edge_short(READY_CYCLES, "ready");
+    endtask
+
+    // pd rises 0.9 periods after the edge before the (2 + cycles)th, so that
+    // edge comes in power-down; the outputs must hold their power-down levels,
+    // and the next wake-up must count from the start.
+    task automatic pd_one_edge_short(input int cycles, input string what);
         near_edge(1'b0, 0.5 * PERIOD);
         pd = 1'b0;
-        idle_cycles(N + 1);
+        idle_cycles(cycles + 1);
         #(0.9 * PERIOD);
         pd = 1'b1;
         idle_cycles(3);
-        check(ready === 1'b0, "ready rose although pd rose one edge before it");
+        check(pre === 1'b1 && ready === 1'b0,
+              $sformatf("outputs left power-down after pd rose one edge before %s", what));
         near_edge(1'b0, 0.5 * PERIOD);
         pd = 1'b0;
-        expect_ready("restart after pd rose one edge short of ready");
+        expect_wake($sformatf("restart after pd rose one edge short of %s", what));
         power_down();
     endtask
 
@@ -323,9 +383,9 @@ module wake_seq_tb;
                 pd = 1'b0;
                 if (falling || offsets[i] >= 2.0 * WINDOW || offsets[i] <= -2.0 * WINDOW) begin
                     // The next rising edge is the first one, with no doubt
-                    expect_ready($sformatf("pd fell %0.3f ns from a %s edge", offsets[i], falling ? "falling" : "rising"));
+                    expect_wake($sformatf("pd fell %0.3f ns from a %s edge", offsets[i], falling ? "falling" : "rising"));
                 end else begin
-                    idle_cycles(N + 4);
+                    idle_cycles(READY_CYCLES + 4);
                 end
                 idle_cycles(2);
 
@@ -333,7 +393,8 @@ module wake_seq_tb;
                 near_edge(falling, offsets[i]);
                 pd = 1'b1;
                 #(SETTLE);
-                check(ready === 1'b0 && pre === 1'b1, $sformatf("pd rising %0.3f ns from an edge did not clear ready", offsets[i]));
+                check(ready === 1'b0 && pre === 1'b1 && pre_b === 1'b0,
+                      $sformatf("pd rising %0.3f ns from an edge did not clear the outputs", offsets[i]));
                 idle_cycles(3);
             end
     endtask
@@ -342,14 +403,16 @@ module wake_seq_tb;
         logic [2:0] held;
         start_case("clock_stopped");
 
-        // Stopped low and high during the count, then after ready
-        for (int level = 0; level < 2; level++) begin
+        // Stopped low and high before and after the release, then after ready
+        for (int stop = 0; stop < 4; stop++) begin
+            automatic int level = stop % 2;
+            automatic bit after_release = stop / 2;
             near_edge(1'b0, 0.5 * PERIOD);
             pd = 1'b0;
             fork
-                expect_ready($sformatf("count across a clock stop at level %0d", level));
+                expect_wake($sformatf("count across a clock stop at level %0d, %0d edges", level, mid_count(after_release)));
                 begin
-                    idle_cycles(N / 2 + 1);
+                    idle_cycles(mid_count(after_release));
                     if (level == 0)
                         @(negedge clk);
                     #(0.1 * HALF);
@@ -378,7 +441,7 @@ module wake_seq_tb;
         #(5.0 * PERIOD);
         check(ready === 1'b0 && pre === 1'b1, "outputs moved with pd low and no clock");
         clock_start();
-        expect_ready("pd fell while the clock was stopped");
+        expect_wake("pd fell while the clock was stopped");
         power_down();
     endtask
 
@@ -386,25 +449,32 @@ module wake_seq_tb;
         realtime widths[] = '{20.0, 100.0, 400.0, 900.0};
         start_case("short_pd_pulse");
         foreach (widths[i]) begin
-            // During the count
+            // During the count, before and after the release
+            for (int after_release = 0; after_release < 2; after_release++) begin
+                near_edge(1'b0, 0.5 * PERIOD);
+                pd = 1'b0;
+                idle_cycles(mid_count(after_release));
+                near_edge(1'b0, 0.05 * PERIOD);
+                pd = 1'b1;
+                #(widths[i]);
+                pd = 1'b0;
+                expect_wake($sformatf("%0.0f ns pulse after %0d edges", widths[i], mid_count(after_release) + 1));
+                power_down();
+            end
+
             near_edge(1'b0, 0.5 * PERIOD);
             pd = 1'b0;
-            idle_cycles(N / 2 + 1);
-            near_edge(1'b0, 0.05 * PERIOD);
-            pd = 1'b1;
-            #(widths[i]);
-            pd = 1'b0;
-            expect_ready($sformatf("%0.0f ns pulse during the count", widths[i]));
+            expect_wake($sformatf("wake before a %0.0f ns pulse", widths[i]));
 
             // After ready, across a rising edge
             idle_cycles(2);
             near_edge(1'b0, -0.5 * widths[i]);
             pd = 1'b1;
             #(SETTLE);
-            check(ready === 1'b0, $sformatf("%0.0f ns pulse did not clear ready", widths[i]));
+            check(ready === 1'b0 && pre === 1'b1, $sformatf("%0.0f ns pulse did not clear the outputs", widths[i]));
             #(widths[i] - SETTLE);
             pd = 1'b0;
-            expect_ready($sformatf("%0.0f ns pulse after ready", widths[i]));
+            expect_wake($sformatf("%0.0f ns pulse after ready", widths[i]));
             power_down();
         end
     endtask
@@ -442,7 +512,7 @@ module wake_seq_tb;
                 default: begin
                     if (clock_run !== 1'b1)
                         clock_start();
-                    idle_cycles(next_random(N + 4));
+                    idle_cycles(next_random(READY_CYCLES + 4));
                 end
             endcase
         end
@@ -453,8 +523,10 @@ module wake_seq_tb;
 
     // Sequence
     initial begin
+        if (PRECHARGE_CYCLES < 1 || READY_CYCLES <= PRECHARGE_CYCLES)
+            $fatal(1, "PRECHARGE_CYCLES %0d and READY_CYCLES %0d are not a valid set", PRECHARGE_CYCLES, READY_CYCLES);
         reset_case($test$plusargs("clock_unknown"));
-        ready_after_n_case();
+        release_then_ready_case();
         pd_async_case();
         pd_during_count_case();
         pd_near_edge_case();

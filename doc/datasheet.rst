@@ -30,7 +30,7 @@ I0          in         tuning current, 0.889 µA to 12.8 µA (nominal 4.157 µA)
 IOUT        out        output current into the demodulator's diode-connected nfet_01v8
 PD          in         power-down, active high, asynchronous
 CLK         in         1 MHz sequencer clock
-READY       out        high once the precharge is over
+READY       out        high once the output has settled after PD falls
 VDDA        supply     analog supply
 VDDD        supply     sequencer supply
 VSS         supply     common ground
@@ -199,8 +199,8 @@ worst corner against the limit.
      - met
    * - Sequencer leakage in power-down
      - none
-     - 0.11 nA (tt, 25 °C)
-     - 283 nA (ff, 100 °C, 1.95 V)
+     - 0.15 nA (tt, 25 °C)
+     - 364 nA (ff, 100 °C, 1.95 V)
      - Liberty
      -
    * - Sequencer bench failures
@@ -254,12 +254,20 @@ Wake-up
 
 .. image:: datasheet_wake.png
 
-PD falls at 50 µs with the 100 kHz tone already on IIN. The output shows spikes
-of up to about 80 µA between 51 µs and 56 µs, while the precharge is still held and before
-READY rises, so the demodulator must not use IOUT until READY is high. The sequencer
-synchronises PD in two clock cycles and then holds the precharge for twelve more, so
-READY rises 13.25 µs after PD. The output is within 1 % of its final amplitude 28.5 µs
-after PD at every corner.
+PD falls at 50 µs with the 100 kHz tone already on IIN and the clock running. The
+sequencer synchronises PD in two clock cycles, ends the precharge of C1 and C2 four cycles
+later (5.25 µs after PD on a clock that rises a quarter of a cycle after PD's edge), and
+raises READY 22 cycles after the synchroniser (23.25 µs after PD). The settle time is the
+time after which IOUT stays, at every instant, within 1 % of its mean around its own
+periodic steady state, fitted over the last three periods of the same run as a mean and
+five harmonics of the tone. In the wake run at typical (``signoff sim`` of the wake bench
+on the tree of this release) IOUT settled 15.73 µs after PD, so READY rose 7.52 µs after
+the output had settled; the 100 kHz tone then read −180.03° and +0.29 dB.
+
+Before it settles, IOUT overshoots: it peaked at 48.6 µA at typical about 5 µs after PD,
+during the precharge, while GM_c starts against I_T, and dipped to −0.02 µA. The
+demodulator's input device sees up to about five times its 10 µA bias before READY, so
+it must not use IOUT until READY is high.
 
 Noise and dynamic range
 -----------------------
@@ -307,7 +315,7 @@ Area
 Drawn core (three cells and sum)    62,804 µm² of cells, not yet assembled
 State capacitors                    20 cap_mim_m3_1 units of 30 × 30 µm (18,000 µm²
                                     of MIM), not yet drawn
-wake_seq, routed                    867 µm² core (44 cells and 75 fill)
+wake_seq, routed                    867 µm² core (54 cells and 80 fill)
 Whole macro                         not yet drawn; the parts above add to about
                                     81,700 µm² before the bias, input mirror,
                                     precharge and wiring

@@ -204,6 +204,45 @@ Search in the second state
    the tone at −177.2°. The cells' fix (see "No operating point at slow_cold") removed
    that state.
 
+The wake-up
+-----------
+
+READY before the output could be used
+   READY rose when the precharge ended, 13.25 µs after PD, and at that instant the output
+   was off its steady waveform by up to 62% of its mean. The precharge level is already
+   a replica of the state (XMNP in replica_bias); what no DC level can hold is the
+   tone's own state, about 78 mV peak on node 2, so the release starts the band-pass's
+   transient (2Q/ω0 = 2.2 µs at 100 kHz, 3.2 µs at 70 kHz). Scratch decks of the analog
+   level with pre driven by the bench, over 500 µs records judged on the whole waveform,
+   settled 20.9 µs after PD at typical with the release at 13.25 µs, and 15.75, 16.92 and
+   15.56 µs at typical, slow_cold and fast_hot with the release at 5.25 µs; at 70 kHz the
+   same early release settled at 22.35, 21.61 and 22.25 µs. The sequencer now ends the
+   precharge on a count of its own, PRECHARGE_CYCLES = 4 after the synchroniser's two
+   edges (5.25 µs after PD on the bench clock), and raises READY on a second count,
+   READY_CYCLES = 22 (23.25 µs after PD), which covers 70 kHz at every corner with about
+   one microsecond to spare.
+
+Settling read on a trailing mean
+   The wake bench's settle figure was the mean over a trailing 10 µs window. It lags the
+   waveform by up to one window and cannot see an error of amplitude or phase. The settle
+   time is now the last exit from a band of 1% of the mean around the periodic steady
+   state, fitted over the last three periods of the same run as a mean and five
+   harmonics of the tone (``measure.periodic_settle_time``); the fit's own residual is
+   printed and must stay under a quarter of the band. The trailing mean is still printed
+   as ``settle_mean_us``. In the wake run at typical (``signoff sim`` of the wake bench on
+   the tree of this commit) the new figure reads 15.73 µs and the trailing mean 19.73 µs;
+   the fit residual is 0.010%.
+
+Overshoot at wake-up
+   The output peaks at about 48 µA at typical and about 80 µA at slow_cold some 5 µs after
+   PD falls, during the precharge, with or without the early release. In power-down the
+   precharge level vpre sits near the supply (1.79 V) and falls to about 1.08 V in the
+   first 5 µs; while the capacitors follow it, GM_c's output rises before the I_T copy
+   that it meets in the sum. A pull-down on vpre in power-down (nfet W=1 L=0.15, gate on
+   pd) was tried in a scratch run: the peak still reached 59.6 µA, and the analog power-down current read
+   261.7 nA at fast_hot against the 200 nA limit, so it was taken out. The output is not
+   held between 0 and twice its bias; the item stays open in ``signoff/pending``.
+
 Layout
 ------
 
@@ -245,11 +284,38 @@ High-po resistor missing from the extraction
 Tools
 -----
 
-Sequencer in transient
-   With ngspice's default steps the sequencer's flops saw false hold violations. The
-   bench clock is a PWL source with corner points along and after every edge
-   (``scripts/write_clock.py``), which forces steps of a few 10 ps only while the flops
-   switch.
+The sequencer miscounts under default steps
+   With a plain PULSE clock (5 ns edges, 1 kΩ source) and ngspice's default trtol=7 and
+   chgtol=1e-14, the sequencer alone raised READY at the wrong count, and the whole
+   circuit raised it 8.25 µs after PD with the extracted cells and 34.25 µs with the
+   schematic cells, against 13.25 µs (the RTL of that time). The cause is the step
+   control: the truncation-error estimate does not see the standard cells' internal
+   nodes, which hold 1 to 2 fC, so steps of about 1 ns cross the gated clock edge, and a
+   flop's master, its slave and the next flop's D resolve in one step. The flops then race:
+   the two synchroniser flops took pd in one edge, and the counter went from 0 to 3.
+   The earlier bench clock hid this with 26 forced PWL corners on every edge (8,300 in
+   all, printed to 6 digits, so they collided and logged 2,040 warnings of non-increasing
+   time points). Tried on the sequencer alone with the PULSE clock: tmax=1n still
+   miscounted; gear integration alone did too; defad and defas changed nothing, because
+   the kit's cells give ad=0 explicitly; the extracted cells miscounted as well; edges of
+   1 to 5 ns made little difference. trtol=1 with chgtol=1e-16 counted right (8,226
+   points), and so did 1e-17 and 1e-18 (12,577 and 19,231); trtol=2, 3 and 7 with 1e-16
+   failed, as did trtol=1 with 1e-15 under trap, and gear with trtol=1 and 1e-15 was
+   marginal. ``benches/clock.inc`` is the PULSE clock with ``.option trtol=1
+   chgtol=1e-16``, for every bench that clocks the sequencer, and the standalone
+   transient test of the generated netlist uses the same file. The flops count right
+   on ngspice's own steps, with no breakpoint but the PULSE corners.
+
+Search copy in the transient
+   The wake, tone and start-up decks searched I0 with ``alter`` on a second copy of the
+   analog level, which stayed in the circuit through the transient: 5,992 equations in
+   the wake deck of bbd1415 against 4,317 in the wake run that replaced it. The wake and start-up benches are now command benches
+   (``benches/wake.py``, ``benches/startup.py``, on ``benches/whole_circuit.py``); the I0
+   search runs in a deck of its own on the analog level, and the transient holds the
+   macro alone. The tone bench was the wake deck run again for 150 µs; the wake run now
+   gives its figures. Run alone at typical, the wake transient of bbd1415 took 30,317
+   timepoints and 576 s; the new wake run takes 17,310 timepoints (4,391 of them rejected)
+   and 182 s, with no warning (``runs/wake_rusage.txt``).
 
 Block currents
    ngspice ignores ``.probe`` on nested instances, so the analog level keeps one supply
@@ -313,13 +379,13 @@ The sequencer's bench
 
 The logic bench (``benches/logic.py``, ``make logic``) runs wake_seq in Icarus against a
 reference model written apart from the RTL (``benches/wake_seq_model.sv``). The model
-counts clock rising edges from the fall of pd and predicts ready after 2 + N of them,
-with pre = not ready and pre_b = ready. A rising edge within 1 ns of the pd fall may or
-may not be taken by the sequencer, so the model keeps two counts and accepts ready from
-either. The testbench compares the outputs with the model 5 ns after every clock edge
-and every pd edge, fails any output change with no clock or pd edge in the 5 ns before
-it, any X or Z on an output once pd has been asserted, and any gated clock edge while pd
-is high.
+counts clock rising edges from the fall of pd and predicts the precharge's release
+(pre low, pre_b high) on the (2 + PRECHARGE_CYCLES)th of them and ready on the
+(2 + READY_CYCLES)th. A rising edge within 1 ns of the pd fall may or may not be taken by
+the sequencer, so the model keeps two counts, and both outputs must follow the same one.
+The testbench compares the outputs with the model 5 ns after every clock edge and every
+pd edge, fails any output change with no clock or pd edge in the 5 ns before it, any X or
+Z on an output once pd has been asserted, and any gated clock edge while pd is high.
 
 .. list-table::
    :header-rows: 1
@@ -328,12 +394,12 @@ is high.
      - Stimulus
    * - reset_clock_running, reset_clock_unknown
      - every input and state unknown at time zero, pd asserted with the clock running or still unknown
-   * - ready_after_2_plus_n
-     - pd falls in each clock phase, ready counted in clock edges
+   * - release_then_ready
+     - pd falls in each clock phase; the release and ready are counted in clock edges
    * - pd_asynchronous
      - pd rises in each phase and with the clock stopped, no gated clock edge for six cycles
    * - pd_during_count
-     - pd rises during the count and one edge short of ready, then the count restarts
+     - pd rises after every edge of the count, and one edge short of the release and of ready, then the count restarts
    * - pd_near_clock_edge
      - pd falls and rises at ±20 ns, ±2 ns, ±5 ps, ±1 ps and 0 from both clock edges
    * - clock_stopped
@@ -343,15 +409,21 @@ is high.
    * - random_sequence
      - 400 steps of a fixed-seed xorshift sequence of pd edges, edge offsets and clock stops
 
-Each testbench runs twice, once for each reset case, on the RTL at N = 12, 3 and 1 and on
-the synthesised netlist (``build/wake_seq/wake_seq.v``, N = 12) with the kit's functional
-cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``FUNCTIONAL`` and
-``UNIT_DELAY=#1``). The gate-level run is the meaningful reset test, because the kit's
-flops and clock-gate latch carry X pessimistically. The script prints the total of failed
-checks as ``failures`` and exits non-zero when a tool, a compilation, a run or a summary
-line is missing. The planted fault ``wake_seq_early_ready.patch`` takes the terminal count
-one lower and gave 1098 failed checks over the eight runs, 130 of them in each gate-level
-run (``signoff sim`` of the logic bench on a patched copy of commit 188c8ef).
+Each testbench runs twice, once for each reset case, on the RTL at its defaults
+(PRECHARGE_CYCLES = 4, READY_CYCLES = 22, read from ``rtl/wake_seq.sv``) and at (1, 2) and
+(3, 5), and on the synthesised netlist (``build/wake_seq/wake_seq.v``, defaults) with the
+kit's functional cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with
+``FUNCTIONAL`` and ``UNIT_DELAY=#1``). The gate-level run is the meaningful reset test,
+because the kit's flops and clock-gate latch carry X pessimistically. The script prints
+the total of failed checks as ``failures`` and exits non-zero when a tool, a compilation,
+a run or a summary line is missing. On the tree of this commit no check failed in any of
+the eight runs (``make logic``): 39,244 and 39,252 checks in the two reset cases of the RTL
+at its defaults, 11,681 and 11,689 at (1, 2), 15,566 and 15,574 at (3, 5), and 39,712 and
+39,720 at gate level. The planted fault
+``wake_seq_early_ready.patch`` decodes ready's count one lower, so ready rises one cycle
+early while the release keeps its own edge; it gave 1,618 failed checks over the eight
+runs, 213 in each gate-level run (``benches/logic.py`` on a patched copy of the tree of
+this commit, rebuilt with ``make wake_seq``).
 
 The error and noise model
 -------------------------
@@ -384,8 +456,8 @@ slow fast and the ss_n40C_1v60 and ff_n40C_1v95 views, which bracket the 1.7 V t
 supply. At 1.60 V the cells are slower cold than hot. The SDC sets a 5 % derate, and pd is
 asynchronous, with a 10 ns max delay and no hold check. After routing, each corner is timed
 alone from the odb and the SPEF. The violation count adds detailed-route violations,
-antenna nets and the KLayout DRC of the final GDS. The routed core is 867 µm² with 44
-cells.
+antenna nets and the KLayout DRC of the final GDS. The routed core is 867 µm² with 54
+cells (``make flow`` on the tree of this commit, ``runs/wake_seq_flow.txt``).
 
 Unconstrained clock-gate enable
    With no input delay on pd, check_setup flagged the clock gate's GATE pin as

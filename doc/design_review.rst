@@ -6,7 +6,9 @@ requirements and the plan alone. Their findings R1 to R9 are kept below with the
 the circuit carries and the bench or run that covers each one. A second reading of the
 plan added S1 and S2. The first cut was then run at every corner and read again, which
 gave C1 to C9, and the revision of the plan that followed was reviewed once more (T1 to
-T5). Where a finding is not yet covered in full, the table says what is missing, and the
+T5). The plan's second revision was read once (V1 to V5); V3, the wake-up, is built
+and stands below, and the other findings of that reading are not built yet. Where a
+finding is not yet covered in full, the table says what is missing, and the
 item stands in ``signoff/pending``.
 
 .. list-table::
@@ -26,7 +28,7 @@ item stands in ``signoff/pending``.
        node-2 copy and its four sum copies in one array of ``sum_mirror``, and
        ``gm_cell`` exports its raw output. The sum port is held by a cascode, so each
        ratio reads within ±0.4% at every corner (C8).
-     - ``trim`` at every corner (ripple) and ``tone`` at typical (gain); ``trim``
+     - ``trim`` at every corner (ripple) and ``wake`` at typical (gain); ``trim``
        prints ``ratio_w_pct``, ``ratio_c_pct``, ``ratio_a_pct`` and ``depth_pct`` at
        the operating point of every corner.
    * - R2
@@ -84,14 +86,15 @@ item stands in ``signoff/pending``.
      - medium
      - AC and operating-point benches use ``caiman_analog`` with pre driven by the
        bench.
-     - Every AC bench; ``wake`` and ``tone`` use ``caiman_phase``.
+     - Every AC bench, and the I0 searches of ``wake`` and ``startup``, whose
+       transients then use ``caiman_phase``.
    * - R9
      - A shorted filter during precharge samples the tone into I_S, 27 to 28 µs to
        settle.
      - low
      - A preset of 7 to 10 µs in power-down. The first preset (about 0.2 µs)
        showed exactly this fault: −189° and −1.6 dB on the tone after wake-up.
-     - ``wake`` and ``tone`` with the 4 µA tone present and PD held 50 µs.
+     - ``wake`` with the 4 µA tone present and PD held 50 µs.
    * - C1
      - At slow_cold GM_a and GM_c rested in a second state (r near 0.55 V, q near
        0.87 V, b at the rail, states near 1.3 V), and two transients that differed
@@ -164,8 +167,8 @@ item stands in ``signoff/pending``.
    * - C5
      - On a clean clone ``make`` ran only the sequencer's synthesis.
      - medium
-     - ``.DEFAULT_GOAL`` is ``all``, which builds the netlists, the sequencer, the clock
-       and the drawn cell, then runs the typical characterisation.
+     - ``.DEFAULT_GOAL`` is ``all``, which builds the netlists, the sequencer and the
+       drawn cells, then runs the typical characterisation.
      - A bare ``make`` on the clean clone of the last CI run.
    * - C6
      - The least V_DS − V_dsat could not be printed through xschem's bracketed names.
@@ -200,8 +203,23 @@ item stands in ``signoff/pending``.
    * - C9
      - The bench clock was 8,300 committed lines of PWL.
      - low
-     - ``make clock`` writes ``build/clock.inc`` from ``scripts/write_clock.py``.
-     - A test checks the generator's edges and period.
+     - The PWL clock and its generator are gone: the bench clock is a PULSE source in
+       ``benches/clock.inc`` (V3).
+     - Every bench that clocks the sequencer includes ``benches/clock.inc``.
+   * - V3
+     - READY rose when the precharge ended, with the output still up to 62% off its
+       steady waveform; the precharge level already comes from a replica of the state,
+       and what it cannot hold is the tone's own state on node 2. The settle figure was
+       a trailing 10 µs mean, which lags and cannot see amplitude or phase.
+     - high
+     - The sequencer releases the precharge after 4 counts (5.25 µs after PD) and raises
+       READY after 22 (23.25 µs), which covers 70 kHz. Settling is judged against the
+       periodic steady state fitted over the last periods (mean and five harmonics). The
+       bench clock is a PULSE source, and the flops count right on ngspice's own steps
+       with trtol=1 and chgtol=1e-16. The wake-up's overshoot (48.6 µA at typical) is not
+       held under twice the bias and stands in ``signoff/pending``.
+     - ``wake`` at every corner with the ``wake_order`` row; ``logic`` on the RTL and the
+       gate-level netlist, with the early-ready fault.
    * - S1
      - The ripple limit binds the extracted core, but only a configuration of kind
        models exists, so a layout that lowers GM_c's mirror pole can pass

@@ -1,13 +1,43 @@
-"""Readers of ngspice output: wrdata tables written with wr_vecnames and wr_singlescale, and echoed figures."""
+"""ngspice in batch mode, and readers of its output: wrdata tables written with wr_vecnames and wr_singlescale, and echoed figures."""
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
+FAILED = re.compile(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small")
+# A failed operating point silently becomes ngspice's transient one, which ramps
+# the supplies with every node at zero and never presets the replica filter.
+FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
+
 
 class OutputError(Exception):
     pass
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run_batch(folder, name, text, fallback=False):
+    """Write NAME.sp in folder, run ngspice -b on it there and keep NAME.log; return the log.
+
+    Raises SimulationError when ngspice exits non-zero or logs an error, and, unless
+    fallback is true, when an operating point converged only by the transient fallback.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or FAILED.search(log):
+        raise SimulationError(f"ngspice failed on {deck.name}, see {name}.log")
+    if not fallback and FALLBACK.search(log):
+        raise SimulationError(f"{deck.name}: an operating point converged only by ngspice's "
+                              f"transient fallback, see {name}.log")
+    return log
 
 
 def read_table(path, names, rows=None):

@@ -88,9 +88,12 @@ def tuning_plot(run, label, range_inc, out):
 def wake_plot(run, label, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in CORNERS:
+        # wake.txt: time pd time ready time iin_ac time iout
         rows = np.loadtxt(run / "spec" / "wake" / corner / "wake.txt")
+        if rows.ndim != 2 or rows.shape[1] != 8:
+            raise SystemExit(f"{corner}: wake.txt holds {rows.shape} values, expected 8 columns")
         t = rows[:, 0] * 1e6
-        bottom.plot(t, rows[:, 5] * 1e6, label=corner, linewidth=0.8)
+        bottom.plot(t, rows[:, 7] * 1e6, label=corner, linewidth=0.8)
         if corner == "typical":
             top.plot(t, rows[:, 1], label="PD")
             top.plot(t, rows[:, 3], label="READY")
@@ -98,7 +101,7 @@ def wake_plot(run, label, out):
     top.legend(fontsize=7)
     bottom.set_ylabel("i_out (uA)")
     bottom.set_xlabel("time (us)")
-    bottom.set_xlim(40, t[-1])
+    bottom.set_xlim(45, t[-1])
     bottom.legend(fontsize=7)
     top.set_title(f"wake-up from PD falling with a 100 kHz tone ({label})", fontsize=9)
     figure.tight_layout()

@@ -17,14 +17,25 @@ opt
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 opt_clean -purge
 
-# pre_b is the same net as ready, and a subcircuit cannot have two ports on
-# one net, so every port-to-port assign gets a buffer.
+# A subcircuit cannot have two ports on one net, so any port-to-port assign
+# gets a buffer.
 insbuf -buf sky130_fd_sc_hd__buf_1 A X o:*
 
 # Checks
 check -assert
 select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_1
 select -assert-none t:$*
+
+# Output drivers
+# pre switches the state capacitors, so a glitch from decode logic would
+# disturb them. Every output must be a flop's Q, or one inverter or buffer of it.
+set flops t:sky130_fd_sc_hd__df*
+set single {t:sky130_fd_sc_hd__*inv_* t:sky130_fd_sc_hd__*buf_* %u}
+foreach port {pre pre_b ready} {
+    select -assert-count 1 o:$port %ci1:+\[Q,Q_N,X,Y\] t:* %i
+    select -assert-count 1 o:$port %ci1:+\[Q,Q_N\] $flops %i \
+        o:$port %ci1:+\[X,Y\] {*}$single %i %ci1:+\[A\] %ci1:+\[Q,Q_N\] $flops %i %u
+}
 stat -liberty $liberty
 
 # Write

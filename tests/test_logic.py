@@ -84,7 +84,7 @@ def test_checks_against_summary():
 
 def test_missing_tool(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert logic.main(["--out", str(tmp_path / "run"), "--builds", "rtl_n12"]) == 1
+    assert logic.main(["--out", str(tmp_path / "run"), "--builds", "rtl_default"]) == 1
     captured = capsys.readouterr()
     assert "iverilog is not on PATH" in captured.err
     assert "failures =" not in captured.out
@@ -94,7 +94,7 @@ def test_compile_failure(tmp_path, monkeypatch, capsys):
     broken = tmp_path / "wake_seq.sv"
     broken.write_text("module wake_seq (input logic clk;\nendmodule\n")
     monkeypatch.setattr(logic, "RTL", ["rtl/wake_clock_gate.sv", str(broken)])
-    assert logic.main(["--out", str(tmp_path / "run"), "--builds", "rtl_n12"]) == 1
+    assert logic.main(["--out", str(tmp_path / "run"), "--builds", "rtl_default"]) == 1
     captured = capsys.readouterr()
     assert "iverilog exited" in captured.err
     assert "failures =" not in captured.out
@@ -103,3 +103,19 @@ def test_compile_failure(tmp_path, monkeypatch, capsys):
 def test_unknown_build(tmp_path, capsys):
     assert logic.main(["--out", str(tmp_path), "--builds", "rtl_n99"]) == 1
     assert "unknown build rtl_n99" in capsys.readouterr().err
+
+
+def test_rtl_defaults(tmp_path):
+    top = tmp_path / "wake_seq.sv"
+    top.write_text("module wake_seq #(\n    parameter int PRECHARGE_CYCLES = 4,\n"
+                   "    parameter int READY_CYCLES = 22\n) ();\nendmodule\n")
+    assert logic.rtl_defaults(top) == (4, 22)
+
+
+def test_rtl_defaults_missing(tmp_path):
+    top = tmp_path / "wake_seq.sv"
+    top.write_text("module wake_seq #(\n    parameter int PRECHARGE_CYCLES = 4\n) ();\nendmodule\n")
+    with pytest.raises(logic.BenchError, match="0 defaults of READY_CYCLES"):
+        logic.rtl_defaults(top)
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.rtl_defaults(tmp_path / "absent.sv")

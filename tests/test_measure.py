@@ -18,7 +18,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
-OUTPUTS = ["ngspice/tone.txt", "ngspice/thd.txt", "ngspice/wake.txt", "ngspice_tone/wake.txt"]
+OUTPUTS = ["ngspice/tone.txt", "ngspice/thd.txt", "ngspice/wake.txt"]
+WAKE = ("--tone-hz", "100000")
+TONE_HZ = 100e3
 
 
 @pytest.fixture(scope="session")
@@ -26,8 +28,7 @@ def simulated(tmp_path_factory):
     """Folder holding fresh ngspice output of fixtures.cir."""
     folder = tmp_path_factory.mktemp("measure")
     shutil.copy(CASES / "fixtures.cir", folder)
-    for name in ("ngspice", "ngspice_tone"):
-        (folder / name).mkdir()
+    (folder / "ngspice").mkdir()
 
     try:
         result = subprocess.run(["ngspice", "-b", "fixtures.cir"], cwd=folder,
@@ -64,8 +65,8 @@ def cases(simulated):
     tone[19] = tone[19].replace(current, "-9.0000abc-06")
     write("garbled", "tone.txt", tone)
 
-    # under two tone periods
-    write("short", "tone.txt", [line for line in rows("tone.txt") if float(line.split()[0]) < 20e-6])
+    # ends 5 us after PD falls, before READY and under the fit periods
+    write("short", "wake.txt", [line for line in rows("wake.txt") if float(line.split()[0]) < 20e-6])
 
     # file ends inside the last time value
     thd = rows("thd.txt")
@@ -140,10 +141,11 @@ def test_read_wrdata_complex(tmp_path):
 
 
 def test_read_wrdata_ngspice_file(simulated):
-    t, data = measure.read_wrdata(simulated / "ngspice" / "wake.txt", ["pd", "ready", "iout"])
-    assert len(t) == 1229
+    t, data = measure.read_wrdata(simulated / "ngspice" / "wake.txt", ["pd", "ready", "iin_ac", "iout"])
+    assert len(t) == 2428
     assert data["pd"][0] == pytest.approx(1.8)
     assert data["ready"][-1] == pytest.approx(1.8)
+    assert data["iin_ac"][0] == pytest.approx(10e-6)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -175,7 +177,7 @@ def test_read_wrdata_missing(tmp_path):
 @pytest.mark.parametrize("folder, name, vectors", [
     ("garbled", "tone.txt", ["iin_ac", "iout_ac"]),
     ("truncated", "thd.txt", ["iout"]),
-    ("duplicate", "wake.txt", ["pd", "ready", "iout"]),
+    ("duplicate", "wake.txt", ["pd", "ready", "iin_ac", "iout"]),
     ("empty", "tone.txt", ["iin_ac", "iout_ac"]),
 ])
 def test_read_wrdata_broken_cases(cases, folder, name, vectors):
@@ -375,6 +377,145 @@ def test_first_crossing_start_outside_record():
         measure.first_crossing(t, t, 0.5, 12e-6)
 
 
+# periodic_settle_time and extremes
+
+def steady_tone(t):
+    """10 uA carrying a 4 uA tone with its second and third harmonics."""
+    w = 2 * np.pi * TONE_HZ * t
+    return 10e-6 + 4e-6 * np.cos(w - 0.5) + 0.6e-6 * np.cos(2 * w + 1) + 0.3e-6 * np.sin(3 * w)
+
+
+def decaying(t, t0, size, tau=3e-6):
+    return np.where(t >= t0, size * np.exp(-(np.maximum(t, t0) - t0) / tau), 0.0)
+
+
+@pytest.mark.parametrize("size, tol", [(-4e-6, 0.01), (4e-6, 0.01), (-4e-6, 0.02)])
+def test_periodic_settle_exponential(size, tol):
+    t = jittered(80e-6, 0.01e-6)
+    x = steady_tone(t) + decaying(t, 10e-6, size)
+    settled, residual = measure.periodic_settle_time(t, x, 10e-6, TONE_HZ, tol=tol)
+    assert settled - 10e-6 == pytest.approx(3e-6 * np.log(abs(size) / (tol * 10e-6)), abs=2e-9)
+    assert residual < 2e-5
+
+
+def test_periodic_settle_doubled_error():
+    t = jittered(80e-6, 0.01e-6, seed=2)
+    single, _ = measure.periodic_settle_time(t, steady_tone(t) + decaying(t, 10e-6, -4e-6), 10e-6, TONE_HZ)
+    double, _ = measure.periodic_settle_time(t, steady_tone(t) + decaying(t, 10e-6, -8e-6), 10e-6, TONE_HZ)
+    assert double - single == pytest.approx(3e-6 * np.log(2), abs=2e-9)
+
+
+def amplitude_step(t, step):
+    w = 2 * np.pi * TONE_HZ * t
+    return 10e-6 + np.where(t < step, 4.2e-6, 4e-6) * np.cos(w)
+
+
+def phase_step(t, step):
+    w = 2 * np.pi * TONE_HZ * t
+    half = np.radians(1.5)
+    return 10e-6 + 4e-6 * np.cos(w + np.where(t < step, half, -half))
+
+
+@pytest.mark.parametrize("shape, step", [(amplitude_step, 35e-6), (phase_step, 37.5e-6)])
+def test_periodic_settle_sees_tone_step(shape, step):
+    # Each step falls on a peak of its error, twice the band, while the
+    # trailing mean over a period moves by under two thirds of the band.
+    t = jittered(80e-6, 0.01e-6)
+    x = shape(t, step)
+    settled, _ = measure.periodic_settle_time(t, x, 12e-6, TONE_HZ)
+    assert settled == pytest.approx(step, abs=0.02e-6)
+    assert measure.settle_time(t, x, 12e-6, 10e-6, 0.01, period=1 / TONE_HZ) == 12e-6
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.02), (0.02, 0.05)])
+def test_periodic_settle_takes_last_excursion(first, second):
+    t = np.linspace(0, 80e-6, 8001)
+    x = steady_tone(t)
+    x[(t > 20e-6) & (t < 25e-6)] += first * 10e-6
+    x[(t > 30e-6) & (t < 35e-6)] -= second * 10e-6
+    settled, _ = measure.periodic_settle_time(t, x, 10e-6, TONE_HZ)
+    assert settled == pytest.approx(35e-6, abs=0.01e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.001, 0.002), (0.002, -0.001)])
+def test_periodic_settle_residual_is_the_largest(first, second):
+    t = np.linspace(0, 80e-6, 8001)
+    x = steady_tone(t)
+    x[5502] += first * 10e-6
+    x[7003] += second * 10e-6
+    settled, residual = measure.periodic_settle_time(t, x, 10e-6, TONE_HZ)
+    assert settled == 10e-6
+    assert residual == pytest.approx(0.002, rel=0.03)
+
+
+def test_periodic_settle_residual_limit():
+    t = jittered(80e-6, 0.01e-6)
+    sixth = np.cos(6 * 2 * np.pi * TONE_HZ * t)
+    with pytest.raises(MeasureError, match="quarter"):
+        measure.periodic_settle_time(t, steady_tone(t) + 0.04e-6 * sixth, 10e-6, TONE_HZ)
+    _, residual = measure.periodic_settle_time(t, steady_tone(t) + 0.04e-6 * sixth, 10e-6, TONE_HZ,
+                                               harmonics=6)
+    assert residual < 2e-5
+    _, residual = measure.periodic_settle_time(t, steady_tone(t) + 0.02e-6 * sixth, 10e-6, TONE_HZ)
+    assert residual == pytest.approx(0.002, rel=0.02)
+
+
+def test_periodic_settle_fit_window_after_start():
+    t = jittered(80e-6, 0.01e-6)
+    x = steady_tone(t)
+    with pytest.raises(MeasureError, match="fit window"):
+        measure.periodic_settle_time(t, x, 55e-6, TONE_HZ)
+    with pytest.raises(MeasureError, match="fit window"):
+        measure.periodic_settle_time(t, x, 10e-6, TONE_HZ, periods=7)
+    assert measure.periodic_settle_time(t, x, 55e-6, TONE_HZ, periods=2)[0] == 55e-6
+
+
+def test_periodic_settle_failures():
+    t = jittered(80e-6, 0.01e-6)
+    x = steady_tone(t)
+    short = t < 25e-6
+    with pytest.raises(MeasureError, match="periods"):
+        measure.periodic_settle_time(t[short], x[short], 1e-6, TONE_HZ)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.periodic_settle_time(t, x * (1 + t / 80e-6), 10e-6, TONE_HZ)
+    spike = np.where((t > 60e-6) & (t < 60.1e-6), x + 0.5e-6, x)
+    with pytest.raises(MeasureError, match="inside the fit window"):
+        measure.periodic_settle_time(t, spike, 10e-6, TONE_HZ)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.periodic_settle_time(t, np.zeros_like(t), 10e-6, TONE_HZ)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"freq": 0}, "frequency"), ({"freq": -TONE_HZ}, "frequency"), ({"freq": np.nan}, "frequency"),
+    ({"harmonics": 0}, "harmonics"), ({"harmonics": 2.5}, "harmonics"),
+    ({"periods": 0}, "periods"), ({"periods": 2.5}, "periods"),
+    ({"tol": 0}, "tolerance"), ({"tol": -0.01}, "tolerance"),
+])
+def test_periodic_settle_arguments(change, message):
+    t = jittered(80e-6, 0.01e-6)
+    arguments = {"freq": TONE_HZ, "periods": 3, "harmonics": 5, "tol": 0.01, **change}
+    with pytest.raises(MeasureError, match=message):
+        measure.periodic_settle_time(t, steady_tone(t), 10e-6, **arguments)
+
+
+@pytest.mark.parametrize("high_at, low_at", [(20e-6, 30e-6), (30e-6, 20e-6)])
+def test_extremes_both_orders(high_at, low_at):
+    t = np.linspace(0, 50e-6, 5001)
+    x = np.full_like(t, 10e-6)
+    x[500] = 50e-6
+    x[600] = -3e-6
+    x[np.argmin(abs(t - high_at))] = 14e-6
+    x[np.argmin(abs(t - low_at))] = 7e-6
+    assert measure.extremes(t, x, 8e-6) == pytest.approx((7e-6, 14e-6), abs=1e-15)
+    assert measure.extremes(t, x, 1e-6) == pytest.approx((-3e-6, 50e-6), abs=1e-15)
+
+
+def test_extremes_start_between_points():
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    assert measure.extremes(t, np.array([0.0, 10.0, 20.0, 30.0]), 1.5e-6) == pytest.approx((15.0, 30.0))
+    assert measure.extremes(t, np.array([30.0, 20.0, 10.0, 40.0]), 0.5e-6) == pytest.approx((10.0, 40.0))
+
+
 # crossing_frequency and ripple_db
 
 def test_crossing_frequency_allpass():
@@ -429,82 +570,187 @@ def test_ripple_edge_printed_below_nominal():
 
 # Post scripts
 
-def test_post_tone_ngspice(simulated):
-    values = figures(run_post("post_tone.py", simulated / "ngspice"))
-    assert set(values) == {"phase_deg", "gain_db"}
-    assert values["phase_deg"] == pytest.approx(-180 - np.degrees(np.arctan(1 / 3)), abs=0.02)
-    assert values["gain_db"] == pytest.approx(20 * np.log10(0.9) - 10 * np.log10(10 / 9), abs=0.002)
-
-
-def test_post_tone_synthetic(tmp_path):
-    t = jittered(60e-6, 0.05e-6)
-    x_in = 10e-6 + 1e-6 * np.sin(2 * np.pi * 100e3 * t)
-    write_wrdata(tmp_path / "tone.txt", t, x_in, 20e-6 - 0.9 * x_in)
-    values = figures(run_post("post_tone.py", tmp_path))
-    assert values["phase_deg"] == pytest.approx(-180, abs=0.01)
-    assert values["gain_db"] == pytest.approx(-0.9151, abs=0.001)
-
-
 def test_post_thd_ngspice(simulated):
     values = figures(run_post("post_thd.py", simulated / "ngspice"))
     assert set(values) == {"thd_db"}
     assert values["thd_db"] == pytest.approx(-33.98, abs=0.05)
 
 
+WAKE_FIGURES = ["ready_us", "settle_us", "fit_residual_pct", "order_us", "phase_deg", "gain_db",
+                "peak_ua", "floor_ua", "settle_mean_us"]
+
+
 def test_post_wake_ngspice(simulated):
-    values = figures(run_post("post_wake.py", simulated / "ngspice"))
-    assert set(values) == {"ready_us", "settle_us"}
-    assert values["ready_us"] == pytest.approx(12.0, abs=0.01)
-    assert values["settle_us"] == pytest.approx(3 * np.log(100), abs=0.01)
+    values = figures(run_post("post_wake.py", simulated / "ngspice", *WAKE))
+    assert list(values) == WAKE_FIGURES
+    settle = 3 * np.log(100)
+    assert values["ready_us"] == pytest.approx(12.0, abs=0.002)
+    assert values["settle_us"] == pytest.approx(settle, abs=0.005)
+    assert values["fit_residual_pct"] < 0.01
+    assert values["order_us"] == pytest.approx(12.0 - settle, abs=0.006)
+    assert values["phase_deg"] == pytest.approx(-150.0, abs=0.01)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(3), abs=0.001)
+
+    # The floor is at PD falling, where the RC has risen by (5 ns)^2 / (2 * 10 ns * 3 us).
+    theta = np.linspace(0, 2 * np.pi, 100001)
+    tone = 3 * np.sin(theta - 5 * np.pi / 6) + 0.4 * np.cos(2 * theta)
+    at_pd = 2 * np.pi * TONE_HZ * 15.005e-6
+    floor = 3 * np.sin(at_pd - 5 * np.pi / 6) + 0.4 * np.cos(2 * at_pd) + 10 * 25 / (2 * 10 * 3000)
+    assert values["peak_ua"] == pytest.approx(10 + tone.max(), abs=0.001)
+    assert values["floor_ua"] == pytest.approx(floor, abs=0.002)
+    assert values["settle_mean_us"] == pytest.approx(3 * np.log(100 * 0.3 * (np.exp(10 / 3) - 1)), abs=0.005)
 
 
-def test_post_wake_ngspice_tone(simulated):
-    values = figures(run_post("post_wake.py", simulated / "ngspice_tone", "--tone-hz", "100000"))
-    assert values["ready_us"] == pytest.approx(12.0, abs=0.01)
-    assert values["settle_us"] == pytest.approx(3 * np.log(100 * 0.3 * (np.exp(10 / 3) - 1)), abs=0.01)
-    assert_fails(run_post("post_wake.py", simulated / "ngspice_tone"))
+# The output tone is at its trough when PD falls.
+PD_FALL = 35e-6 / 3
 
 
-def wake_record(t, pd_fall, ready_rise, settle_tau=2e-6):
+def wake_record(t, pd_fall=PD_FALL, ready_rise=PD_FALL + 12e-6, tau=2e-6):
+    """1 uA input tone on 10 uA, and iout rising from 5 uA to 15 uA with a 3 uA tone 150 deg behind."""
     pd = np.interp(t, [0, pd_fall - 5e-9, pd_fall + 5e-9, 1], [1.8, 1.8, 0, 0])
     ready = np.interp(t, [0, ready_rise - 5e-9, ready_rise + 5e-9, 1], [0, 0, 1.8, 1.8])
-    iout = 5e-6 + step_response(t, pd_fall, settle_tau, final=10e-6)
-    return pd, ready, iout
+    w = 2 * np.pi * TONE_HZ * t
+    iin = 10e-6 + 1e-6 * np.sin(w)
+    iout = 5e-6 + step_response(t, pd_fall, tau, final=10e-6) + 3e-6 * np.sin(w - np.radians(150))
+    return pd, ready, iin, iout
+
+
+def wake_times(stop=PD_FALL + 60e-6):
+    """Jittered points, with the corners of both edges and PD falling itself."""
+    edges = [PD_FALL - 5e-9, PD_FALL, PD_FALL + 5e-9, PD_FALL + 12e-6 - 5e-9, PD_FALL + 12e-6 + 5e-9]
+    return np.union1d(jittered(stop, 0.01e-6), edges)
 
 
 def test_post_wake_synthetic(tmp_path):
-    t = jittered(100e-6, 0.05e-6)
-    write_wrdata(tmp_path / "wake.txt", t, *wake_record(t, 8e-6, 20e-6))
-    values = figures(run_post("post_wake.py", tmp_path))
-    assert values["ready_us"] == pytest.approx(12.0, abs=0.005)
-    # within 1% of 15 uA: 10 uA * exp(-t / tau) = 0.15 uA
-    assert values["settle_us"] == pytest.approx(2 * np.log(10 / 0.15), abs=0.01)
+    t = wake_times()
+    write_wrdata(tmp_path / "wake.txt", t, *wake_record(t))
+    values = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    assert list(values) == WAKE_FIGURES
+
+    # 10 uA * exp(-t / tau) meets 1% of 15 uA
+    settle = 2 * np.log(10 / 0.15)
+    assert values["ready_us"] == pytest.approx(12.0, abs=0.001)
+    assert values["settle_us"] == pytest.approx(settle, abs=0.002)
+    assert values["fit_residual_pct"] < 0.002
+    assert values["order_us"] == pytest.approx(12.0 - settle, abs=0.003)
+    assert values["phase_deg"] == pytest.approx(-150.0, abs=0.01)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(3), abs=0.001)
+    assert values["peak_ua"] == pytest.approx(18.0, abs=0.001)
+    assert values["floor_ua"] == pytest.approx(2.0, abs=0.001)
+
+    # The mean over one 10 us period scales the step by (tau/T)(exp(T/tau) - 1).
+    assert values["settle_mean_us"] == pytest.approx(2 * np.log(10 / 0.15 * 0.2 * (np.exp(5) - 1)), abs=0.01)
+
+
+def test_post_wake_periods(tmp_path):
+    t = wake_times()
+    write_wrdata(tmp_path / "wake.txt", t, *wake_record(t))
+    three = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    two = figures(run_post("post_wake.py", tmp_path, *WAKE, "--periods", "2"))
+    for name in ("settle_us", "phase_deg", "gain_db"):
+        assert two[name] == pytest.approx(three[name], abs=0.002)
+    assert_fails(run_post("post_wake.py", tmp_path, *WAKE, "--periods", "7"))
+    assert_fails(run_post("post_wake.py", tmp_path, *WAKE, "--periods", "0"))
+    assert_fails(run_post("post_wake.py", tmp_path, *WAKE, "--periods", "2.5"))
+
+
+def test_post_wake_tone_over_fit_periods(tmp_path):
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
+
+    # 0.6 deg less lag until two periods before the end, well inside the band
+    w = 2 * np.pi * TONE_HZ * t
+    early = t < PD_FALL + 40e-6
+    iout = iout + np.where(early, 3e-6 * (np.sin(w - np.radians(149.4)) - np.sin(w - np.radians(150))), 0.0)
+    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iin, iout)
+    three = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    two = figures(run_post("post_wake.py", tmp_path, *WAKE, "--periods", "2"))
+    assert three["phase_deg"] == pytest.approx(-149.8, abs=0.005)
+    assert two["phase_deg"] == pytest.approx(-150.0, abs=0.005)
+    # The early tone is off the three-period fit by less than 3 uA * 0.6 deg, so the
+    # 10 uA * exp(-t / tau) decay meets the band within that much either side of 1% of 15 uA,
+    # and the settle time sees that error: it is not the clean decay's.
+    slip = 3 * np.radians(0.6)
+    assert 2 * np.log(10 / (0.15 + slip)) < three["settle_us"] < 2 * np.log(10 / (0.15 - slip))
+    assert three["settle_us"] != pytest.approx(2 * np.log(10 / 0.15), abs=0.002)
+
+
+def test_post_wake_sees_amplitude_step(tmp_path):
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
+    step = PD_FALL + 25e-6
+    iout = np.where(t < step, iout + 0.3e-6 * np.sin(2 * np.pi * TONE_HZ * t - np.radians(150)), iout)
+    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iin, iout)
+    values = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    assert values["settle_us"] == pytest.approx(25.0, abs=0.03)
+    assert values["order_us"] == pytest.approx(-13.0, abs=0.03)
+    assert values["settle_mean_us"] < 16
+
+
+@pytest.mark.parametrize("high_at, low_at", [(20e-6, 24e-6), (24e-6, 20e-6)])
+def test_post_wake_peak_and_floor(tmp_path, high_at, low_at):
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
+    iout = np.where((t > 5e-6) & (t < 5.05e-6), 50e-6, iout)
+    iout = np.where((t > high_at) & (t < high_at + 0.05e-6), 30e-6, iout)
+    iout = np.where((t > low_at) & (t < low_at + 0.05e-6), -1e-6, iout)
+    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iin, iout)
+    values = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    assert values["peak_ua"] == pytest.approx(30.0, abs=1e-4)
+    assert values["floor_ua"] == pytest.approx(-1.0, abs=1e-4)
 
 
 def test_post_wake_edge_direction(tmp_path):
-    t = jittered(100e-6, 0.05e-6)
-    pd, ready, iout = wake_record(t, 8e-6, 20e-6)
-    write_wrdata(tmp_path / "wake.txt", t, 1.8 - pd, ready, iout)
-    assert_fails(run_post("post_wake.py", tmp_path))
-    write_wrdata(tmp_path / "wake.txt", t, pd, 1.8 - ready, iout)
-    assert_fails(run_post("post_wake.py", tmp_path))
-    write_wrdata(tmp_path / "wake.txt", t, pd, 1e-9 * ready, iout)
-    assert_fails(run_post("post_wake.py", tmp_path))
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
+    write_wrdata(tmp_path / "wake.txt", t, 1.8 - pd, ready, iin, iout)
+    assert_fails(run_post("post_wake.py", tmp_path, *WAKE))
+    write_wrdata(tmp_path / "wake.txt", t, pd, 1.8 - ready, iin, iout)
+    assert_fails(run_post("post_wake.py", tmp_path, *WAKE))
+    write_wrdata(tmp_path / "wake.txt", t, pd, 1e-9 * ready, iin, iout)
+    assert_fails(run_post("post_wake.py", tmp_path, *WAKE))
 
 
 def test_post_wake_ready_before_pd_is_not_taken(tmp_path):
-    t = jittered(100e-6, 0.05e-6)
-    pd, ready, iout = wake_record(t, 8e-6, 20e-6)
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
     ready = np.where((t > 2e-6) & (t < 4e-6), 1.8, ready)
-    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iout)
-    assert figures(run_post("post_wake.py", tmp_path))["ready_us"] == pytest.approx(12.0, abs=0.005)
+    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iin, iout)
+    assert figures(run_post("post_wake.py", tmp_path, *WAKE))["ready_us"] == pytest.approx(12.0, abs=0.001)
 
 
 def test_post_wake_bad_tone(tmp_path):
-    t = jittered(100e-6, 0.05e-6)
-    write_wrdata(tmp_path / "wake.txt", t, *wake_record(t, 15e-6, 20e-6))
+    t = wake_times()
+    write_wrdata(tmp_path / "wake.txt", t, *wake_record(t))
+    assert_fails(run_post("post_wake.py", tmp_path))
     assert_fails(run_post("post_wake.py", tmp_path, "--tone-hz", "30000"))
     assert_fails(run_post("post_wake.py", tmp_path, "--tone-hz", "-100000"))
+    assert_fails(run_post("post_wake.py", tmp_path, "--tone-hz", "nan"))
+
+
+def test_post_wake_broken_file(tmp_path):
+    t = wake_times()
+    write_wrdata(tmp_path / "wake.txt", t, *wake_record(t))
+    lines = (tmp_path / "wake.txt").read_text().splitlines(keepends=True)
+    early = int(np.sum(t < PD_FALL + 25e-6))
+    garbled = list(lines)
+    garbled[4000] = garbled[4000].replace(garbled[4000].split()[7], "1.2345q-06")
+    broken = {
+        "empty": "",
+        "cut inside a number": "".join(lines[:3000]) + lines[3000][:lines[3000].rindex("e") + 2],
+        "cut 25 us after PD": "".join(lines[:early]),
+        "garbled": "".join(garbled),
+    }
+    for name, text in broken.items():
+        (tmp_path / "wake.txt").write_text(text)
+        result = run_post("post_wake.py", tmp_path, *WAKE)
+        assert result.returncode != 0, name
+        assert result.stdout == "", name
+        assert "error" in result.stderr, name
+    (tmp_path / "wake.txt").unlink()
+    result = run_post("post_wake.py", tmp_path, *WAKE)
+    assert_fails(result)
+    assert "cannot read" in result.stderr
 
 
 def startup_record(t, pd_fall=60e-6, tau=4e-6, lag_deg=178.0, gain=0.9):
@@ -521,10 +767,14 @@ def test_post_startup_synthetic(tmp_path):
     t = jittered(110e-6, 0.02e-6)
     write_wrdata(tmp_path / "startup.txt", t, *startup_record(t))
     values = figures(run_post("post_startup.py", tmp_path))
-    assert set(values) == {"settle_us", "phase_deg", "gain_db"}
+    assert list(values) == ["settle_us", "fit_residual_pct", "phase_deg", "gain_db", "settle_mean_us"]
+    # 5 uA * exp(-t / tau) meets the 0.1 uA band; the tone is steady from PD on.
+    assert values["settle_us"] == pytest.approx(4 * np.log(50), abs=0.02)
+    # what is left of the decay over the fit periods, 30 us after PD, is 0.028% of the mean
+    assert 0.005 < values["fit_residual_pct"] < 0.03
     # The running mean over one 10 us period scales the 5 uA step by
-    # (tau/T)(exp(T/tau) - 1); the band is 0.1 uA.
-    assert values["settle_us"] == pytest.approx(4 * np.log(50 * 0.4 * (np.exp(2.5) - 1)), abs=0.02)
+    # (tau/T)(exp(T/tau) - 1).
+    assert values["settle_mean_us"] == pytest.approx(4 * np.log(50 * 0.4 * (np.exp(2.5) - 1)), abs=0.02)
     assert values["phase_deg"] == pytest.approx(-178.0, abs=0.05)
     assert values["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.005)
 
@@ -533,7 +783,8 @@ def test_post_startup_lead_and_slow_settling(tmp_path):
     t = jittered(110e-6, 0.02e-6)
     write_wrdata(tmp_path / "startup.txt", t, *startup_record(t, tau=2.5e-6, lag_deg=182.0, gain=0.45))
     values = figures(run_post("post_startup.py", tmp_path))
-    assert values["settle_us"] == pytest.approx(2.5 * np.log(50 * 0.25 * (np.exp(4) - 1)), abs=0.02)
+    assert values["settle_us"] == pytest.approx(2.5 * np.log(50), abs=0.02)
+    assert values["settle_mean_us"] == pytest.approx(2.5 * np.log(50 * 0.25 * (np.exp(4) - 1)), abs=0.02)
     assert values["phase_deg"] == pytest.approx(-182.0, abs=0.05)
     assert values["gain_db"] == pytest.approx(20 * np.log10(0.45), abs=0.005)
 
@@ -567,38 +818,45 @@ def test_post_startup_output_still_moving(tmp_path):
     assert_fails(run_post("post_startup.py", tmp_path))
 
 
-@pytest.mark.parametrize("script, folder", [
-    ("post_tone.py", "empty"), ("post_thd.py", "empty"), ("post_wake.py", "empty"),
-    ("post_tone.py", "garbled"), ("post_tone.py", "short"),
-    ("post_thd.py", "truncated"), ("post_wake.py", "duplicate"),
-    ("post_thd.py", "ngspice_tone"),
+POSTS = [("post_thd.py", ()), ("post_wake.py", WAKE), ("post_startup.py", ())]
+
+
+@pytest.mark.parametrize("script, arguments, folder", [
+    ("post_thd.py", (), "empty"), ("post_wake.py", WAKE, "empty"), ("post_wake.py", WAKE, "short"),
+    ("post_thd.py", (), "truncated"), ("post_wake.py", WAKE, "duplicate"),
+    ("post_thd.py", (), "duplicate"),
 ])
-def test_post_fails_on_broken_cases(cases, script, folder):
-    assert_fails(run_post(script, cases / folder))
+def test_post_fails_on_broken_cases(cases, script, arguments, folder):
+    assert_fails(run_post(script, cases / folder, *arguments))
 
 
-@pytest.mark.parametrize("script", ["post_tone.py", "post_thd.py", "post_wake.py", "post_startup.py"])
-def test_post_fails_on_missing_file(script, tmp_path):
-    result = run_post(script, tmp_path)
+@pytest.mark.parametrize("script, arguments", POSTS)
+def test_post_fails_on_missing_file(script, arguments, tmp_path):
+    result = run_post(script, tmp_path, *arguments)
     assert_fails(result)
     assert "cannot read" in result.stderr
 
 
-@pytest.mark.parametrize("script", ["post_tone.py", "post_thd.py", "post_wake.py", "post_startup.py"])
-def test_post_fails_without_signoff_dir(script, tmp_path):
-    result = run_post(script, tmp_path, environment=False)
+@pytest.mark.parametrize("script, arguments", POSTS)
+def test_post_fails_without_signoff_dir(script, arguments, tmp_path):
+    result = run_post(script, tmp_path, *arguments, environment=False)
     assert_fails(result)
     assert "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("script, name, vectors", [
-    ("post_tone.py", "tone.txt", 2), ("post_thd.py", "thd.txt", 1), ("post_wake.py", "wake.txt", 3),
-    ("post_startup.py", "startup.txt", 3),
+@pytest.mark.parametrize("script, arguments, name, vectors", [
+    ("post_thd.py", (), "thd.txt", 1),
+    ("post_wake.py", WAKE, "wake.txt", 4), ("post_startup.py", (), "startup.txt", 3),
 ])
-def test_post_fails_on_wrong_vector_count(script, name, vectors, tmp_path):
+def test_post_fails_on_wrong_vector_count(script, arguments, name, vectors, tmp_path):
     t = jittered(100e-6, 0.05e-6)
-    write_wrdata(tmp_path / name, t, *[np.sin(2 * np.pi * 50e3 * t)] * (vectors + 1))
-    assert_fails(run_post(script, tmp_path))
+    for count in (vectors - 1, vectors + 1):
+        if count < 1:
+            continue
+        write_wrdata(tmp_path / name, t, *[np.sin(2 * np.pi * 50e3 * t)] * count)
+        result = run_post(script, tmp_path, *arguments)
+        assert_fails(result)
+        assert "columns" in result.stderr
 
 
 def test_falling_edge_after_a_ramp():

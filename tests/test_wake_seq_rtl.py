@@ -12,8 +12,8 @@ spec.loader.exec_module(logic)
 
 
 def test_rtl_testbench(tmp_path, capsys):
-    status = logic.main(["--out", str(tmp_path), "--builds", "rtl_n12,rtl_n3"])
+    status = logic.main(["--out", str(tmp_path), "--builds", "rtl_default,rtl_3_5"])
     captured = capsys.readouterr()
     assert status == 0, captured.err
     assert re.findall(r"(?m)^failures = (\d+)$", captured.out) == ["0"], captured.out
-    assert len(re.findall(r"(?m)^rtl_n(12|3) clock_\w+: [1-9]\d* checks, 0 failed", captured.out)) == 4, captured.out
+    assert len(re.findall(r"(?m)^rtl_(default|3_5) clock_\w+: [1-9]\d* checks, 0 failed", captured.out)) == 4, captured.out

@@ -1,5 +1,6 @@
 """Tests of the wake_seq netlist writer and of the generated wake_seq.spice."""
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -8,7 +9,12 @@ from pathlib import Path
 
 import pytest
 
+
 ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
 CASES = Path("tests/cases/wake_seq")
 WRITER = ROOT / "scripts/wake_seq_spice.py"
 WAKE_SEQ_SPICE = ROOT / "build/wake_seq/wake_seq.spice"
@@ -16,12 +22,13 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 VDD = 1.8
-N = 12
-PD_FALL = 5e-6
-PD_RISE = 22e-6
-CLOCK_STOP = 24e-6
-STOP = 32e-6
-EDGE = 5e-9
+CLOCK = ROOT / "benches/clock.inc"
+# The clock first rises at 4.25 us, so the supply current before it is the sequencer's static leakage.
+CLOCK_START = 4.25e-6
+LEAKAGE_WINDOW = (1e-6, 4e-6)
+PD_FALL = 8e-6
+PD_RISE = 34e-6
+STOP = 38e-6
 
 
 def pdk_root():
@@ -109,42 +116,18 @@ def test_bad_netlist_fails(tmp_path, old, new, message):
 
 # Transient of the generated netlist
 
-def edge_points(time, start, end):
-    # Extra PWL corners along and after every edge are breakpoints, so ngspice
-    # takes steps of a few 10 ps while the flops switch. With its default
-    # nanosecond steps the clock-to-Q delay collapses and the flops see false
-    # hold violations.
-    points = [(time + EDGE * k / 20, start + (end - start) * k / 20) for k in range(21)]
-    points += [(time + EDGE + delay, end) for delay in (0.25e-9, 0.5e-9, 1e-9, 2e-9, 4e-9)]
-    return points
-
-
-def pwl(start, edges):
-    points = [(0.0, start)]
-    for time, level_from, level_to in edges:
-        points += edge_points(time, level_from, level_to)
-    return "PWL(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
-
-
 def transient_deck(data_path):
-    # Clock rises at 0.25 us + k us and is held low from CLOCK_STOP on
-    clock_edges = []
-    rise = 0.25e-6
-    while rise < CLOCK_STOP:
-        clock_edges += [(rise, 0, VDD), (rise + 0.5e-6, VDD, 0)]
-        rise += 1e-6
-    pd_edges = [(PD_FALL, VDD, 0), (PD_RISE, 0, VDD)]
-
+    # The bench clock of the decks, with its tolerances; PD has plain 5 ns edges.
     return f"""* wake_seq transient, typical corner at {VDD} V
 .lib {MODELS} tt
 .include {pdk_root() / KIT_CELLS}
 .include {WAKE_SEQ_SPICE}
+.param vddd={VDD} clock_start={CLOCK_START:g}
+.include {CLOCK}
 
 Vdd vddd 0 {VDD}
 Vss vss 0 0
-Vclk clk_drive 0 {pwl(0, clock_edges)}
-Rclk clk_drive clk 1k
-Vpd pd 0 {pwl(VDD, pd_edges)}
+Vpd pd 0 PWL(0 {VDD} {PD_FALL:g} {VDD} {PD_FALL + 5e-9:g} 0 {PD_RISE:g} 0 {PD_RISE + 5e-9:g} {VDD})
 Xdut clk pd pre pre_b ready vddd vss wake_seq
 
 .control
@@ -182,6 +165,8 @@ def waveforms(tmp_path_factory):
         pytest.fail(f"{WAKE_SEQ_SPICE} is missing, run make wake_seq first")
     if not Path(MODELS).is_file():
         pytest.fail(f"model library {MODELS} is missing")
+    if not CLOCK.is_file():
+        pytest.fail(f"bench clock {CLOCK} is missing")
 
     folder = tmp_path_factory.mktemp("wake_seq_tran")
     data_path = folder / "wake_seq.txt"
@@ -213,12 +198,14 @@ def test_ready_delay(waveforms):
     ready_rise = crossing(times, waveforms["v(ready)"], VDD / 2, True, pd_fall)
     pre_fall = crossing(times, waveforms["v(pre)"], VDD / 2, False, pd_fall)
     assert ready_rise is not None and pre_fall is not None
-    delay = ready_rise - pd_fall
-    print(f"ready delay {delay * 1e6:.3f} us, pre falls {(pre_fall - pd_fall) * 1e6:.3f} us after pd")
+    print(f"pre falls {(pre_fall - pd_fall) * 1e6:.3f} us and ready rises "
+          f"{(ready_rise - pd_fall) * 1e6:.3f} us after pd")
 
-    # Two synchroniser cycles and N counts, with a cycle of slack either way
-    assert (N + 1) * 1e-6 <= delay <= (N + 5) * 1e-6
-    assert abs(pre_fall - ready_rise) <= 1e-6
+    # PD falls on a whole microsecond and the clock rises a quarter after, so the
+    # synchroniser's two edges and a count of n put the output n + 1.25 us after PD.
+    precharge, ready = logic.rtl_defaults()
+    assert pre_fall - pd_fall == pytest.approx((precharge + 1.25) * 1e-6, abs=0.1e-6)
+    assert ready_rise - pd_fall == pytest.approx((ready + 1.25) * 1e-6, abs=0.1e-6)
 
 
 def test_pre_b_complements_pre(waveforms):
@@ -236,6 +223,6 @@ def test_pre_b_complements_pre(waveforms):
 def test_power_down_leakage(waveforms):
     times = waveforms["time"]
     current = waveforms["i(vdd)"]
-    settled = [abs(current[i]) for i, t in enumerate(times) if t >= STOP - 4e-6]
-    print(f"pd leakage {max(settled) * 1e9:.3f} nA (largest in the last 4 us, clock held low)")
+    settled = [abs(current[i]) for i, t in enumerate(times) if LEAKAGE_WINDOW[0] <= t <= LEAKAGE_WINDOW[1]]
+    print(f"pd leakage {max(settled) * 1e9:.3f} nA (largest from 1 to 4 us, pd high, before the first clock edge)")
     assert max(settled) < 1e-6

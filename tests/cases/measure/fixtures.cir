@@ -18,26 +18,27 @@ Bthd 0 ythd I = 10u + 4u*sin(2*pi*50k*time) + 0.08u*sin(2*pi*100k*time)
 Vmthd ythd zthd 0
 Rthd zthd 0 1k
 
-* wake: PD falls at 15.005 us, READY rises at 27.005 us, iout settles with tau = 3 us
+* wake: PD falls at 15.005 us and READY rises at 27.005 us. iout rises with tau = 3 us
+* onto 10 uA carrying a 3 uA tone 150 deg behind the 1 uA input tone and a 0.4 uA
+* second harmonic, so it settles 3 ln(100) us after PD and reads -150 deg and 9.5424 dB.
 Vpd pd 0 PWL(0 1.8 15u 1.8 15.01u 0)
 Vready ready 0 PWL(0 0 27u 0 27.01u 1.8)
 Vstep step 0 PWL(0 0 15u 0 15.01u 1)
 Rstep step c 3k
 Cstep c 0 1n
-Gwake 0 ywake c 0 10u
+Bwin 0 ywin I = 10u + 1u*sin(2*pi*100k*time)
+Vmwin ywin zwin 0
+Rwin zwin 0 1k
+Bwake 0 ywake I = 10u*v(c) + 3u*sin(2*pi*100k*time - 5*pi/6) + 0.4u*cos(2*pi*200k*time)
 Vmwake ywake zwake 0
 Rwake zwake 0 1k
-Btone 0 ytone I = 10u*v(c) + 3u*sin(2*pi*100k*time)
-Vmtone ytone ztone 0
-Rtone ztone 0 1k
 
 .control
 set num_threads=1
 tran 50n 100u 0 50n
 wrdata ngspice/tone.txt i(vmin) i(vmout)
 wrdata ngspice/thd.txt i(vmthd)
-tran 100n 120u 0 100n
-wrdata ngspice/wake.txt v(pd) v(ready) i(vmwake)
-wrdata ngspice_tone/wake.txt v(pd) v(ready) i(vmtone)
+tran 50n 120u 0 50n
+wrdata ngspice/wake.txt v(pd) v(ready) i(vmwin) i(vmwake)
 .endc
 .end

@@ -44,7 +44,7 @@ follows sqrt(I0).
 | IOUT | out | output current into the demodulator's diode-connected nfet_01v8 |
 | PD | in | power-down, active high, asynchronous; held high for 50 µs after the input bias appears |
 | CLK | in | 1 MHz clock of the sequencer |
-| READY | out | high once the precharge is over |
+| READY | out | high once the output has settled after PD falls (a count of 22 clock cycles after the synchroniser's two; the precharge ends after 4) |
 | VDDA, VDDD, VSS | supply | 1.7 V to 1.9 V analog and digital supplies, one ground |
 
 ## Results
@@ -109,8 +109,8 @@ crossings sit at the edge of the limit.
 | `spice/` | hand-written levels: `core`, `caiman_analog`, `caiman_phase` |
 | `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices |
 | `rtl/` | `wake_seq` and its clock gate in SystemVerilog |
-| `benches/` | ngspice decks, their post scripts, the loop, states and model benches, the sequencer's testbench |
-| `scripts/` | sequencer synthesis and netlist writer, clock and schematic writers, I0 range, layout pictures |
+| `benches/` | ngspice decks and their post scripts, the bench clock, the wake, start-up, loop, states and model benches, the sequencer's testbench |
+| `scripts/` | sequencer synthesis and netlist writer, schematic writer, I0 range, layout pictures |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `runs/` | records of runs kept out of CI, each headed by its command |
 | `model/` | the Python state-space model of the section, its fits and its readers of ngspice output |
@@ -118,8 +118,7 @@ crossings sit at the edge of the limit.
 | `doc/` | datasheet and its plots, design review, design notes and layout pictures |
 | `tests/` | tests of the project's own measurement code and generators; planted faults in `tests/cases/faults/` |
 
-`xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `build/clock.inc`
-by `scripts/write_clock.py`, `benches/i0_range.inc` by `scripts/i0_range.py` and the datasheet plots `doc/datasheet_*.png` by `scripts/datasheet_plots.py`. The other
+`xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `benches/i0_range.inc` by `scripts/i0_range.py` and the datasheet plots `doc/datasheet_*.png` by `scripts/datasheet_plots.py`. The other
 schematics, the SPICE levels, the layout scripts and the decks are hand-written.
 
 ## Layout
@@ -152,7 +151,7 @@ means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, synthesises the sequencer and writes its SPICE netlist, writes the bench clock, draws the two cells, then runs the typical-corner characterisation (crossing, I0, ripple, depth ratios) |
+| `make` | netlists the schematics, synthesises the sequencer and writes its SPICE netlist, draws the two cells, then runs the typical-corner characterisation (crossing, I0, ripple, depth ratios) |
 | `make test` | the test command: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints the pending list |
 | `make layout` | draws `gm_cell` and `sum_mirror` into `build/layout/` (`make layout-png` writes their pictures) |
 | `make i0-range` | sets the declared I0 range from simulated crossings, into `runs/i0_range.txt` (not part of CI) |
@@ -160,7 +159,7 @@ means that everything that failed is on `signoff/pending`.
 | `make headroom` | the least V_DS − V_dsat and its device at both ends of the range, every corner and both temperatures, into `runs/headroom.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into `runs/crossings.txt` |
 | `make record` | `signoff run` on every configuration, with each table kept in `runs/signoff_NAME.md` |
-| `make logic` | the sequencer's testbench in Icarus on the RTL (N = 12, 3, 1) and the gate-level netlist |
+| `make logic` | the sequencer's testbench in Icarus on the RTL (its defaults, 4 and 22 cycles, and 1 and 2, 3 and 5) and the gate-level netlist |
 | `make flow` | the stock OpenROAD flow of `wake_seq` into `build/flow`, with its slack and violations in `runs/wake_seq_flow.txt` |
 | `make leakage` | the sequencer's power-down leakage from Liberty, into `runs/wake_seq_leakage.txt` |
 | `make datasheet-plots` | the datasheet's plots from the last `signoff run` and the model (`RUN=` names the run on each plot) |
