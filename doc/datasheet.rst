@@ -56,10 +56,9 @@ Rows with a temperature range are also run at −40 °C and 85 °C at every corn
 Performance
 -----------
 
-Run: the clean-clone CI run of commit 624ecdf (``signoff run`` of
+Run: the clean-clone CI run of commit f8c17d9 (``signoff run`` of
 ``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
-from the rows of an earlier CI run of commit 695a11a, stopped during its fault runs, whose
-figures equal these. Worst is the
+from the same run. Worst is the
 worst corner against the limit.
 
 .. list-table::
@@ -155,27 +154,39 @@ worst corner against the limit.
      - 0.35 % (typical)
      - model
      - met
-   * - Output settled to 1 % from PD falling
+   * - Output settled to 1 % from PD falling, on the whole waveform
      - ≤ 30 µs
-     - 28.5 µs
-     - 28.5 µs (typical)
+     - 15.73 µs
+     - 16.38 µs (slow_cold)
      - transistors
      - met
    * - READY from PD falling
      - ≤ 30 µs
-     - 13.25 µs
-     - 13.25 µs
+     - 23.25 µs
+     - 23.25 µs
      - transistors
      - met
+   * - READY minus the settle time
+     - ≥ 0 µs
+     - 7.52 µs
+     - 6.87 µs (slow_cold)
+     - transistors
+     - met
+   * - Output peak from PD falling
+     - none
+     - 48.6 µA
+     - 81.8 µA (slow_cold)
+     - transistors
+     -
    * - Settled after a power-up from zero
      - ≤ 30 µs
-     - 28.5 µs
-     - 28.5 µs (typical)
+     - 14.98 µs
+     - 17.55 µs (slow_cold)
      - transistors
      - met
    * - Tone phase after that power-up
      - −183° to −177°
-     - −179.98°
+     - −179.99°
      - −179.81° (slow_cold)
      - transistors
      - met
@@ -211,7 +222,7 @@ worst corner against the limit.
      - met
    * - Sequencer slack, slow and fast library
      - ≥ 0 ns
-     - 0.65 ns (slow), 0.19 ns (fast)
+     - 0.68 ns (slow), 0.20 ns (fast)
      -
      - routed, 5 % derate
      - met
@@ -260,14 +271,17 @@ later (5.25 µs after PD on a clock that rises a quarter of a cycle after PD's e
 raises READY 22 cycles after the synchroniser (23.25 µs after PD). The settle time is the
 time after which IOUT stays, at every instant, within 1 % of its mean around its own
 periodic steady state, fitted over the last three periods of the same run as a mean and
-five harmonics of the tone. In the wake run at typical (``signoff sim`` of the wake bench
-on the tree of this release) IOUT settled 15.73 µs after PD, so READY rose 7.52 µs after
-the output had settled; the 100 kHz tone then read −180.03° and +0.29 dB.
+five harmonics of the tone. IOUT settled 15.73 µs after PD at typical, 16.38 µs at
+slow_cold and 15.51 µs at fast_hot, so READY rose 6.87 µs or more after the output had
+settled; the fit's residual was 0.017 % of the mean or less. The 100 kHz tone then read
+−180.03° and +0.29 dB at typical, −180.01° and −0.37 dB at slow_cold, and −180.02° and
++0.90 dB at fast_hot.
 
-Before it settles, IOUT overshoots: it peaked at 48.6 µA at typical about 5 µs after PD,
-during the precharge, while GM_c starts against I_T, and dipped to −0.02 µA. The
-demodulator's input device sees up to about five times its 10 µA bias before READY, so
-it must not use IOUT until READY is high.
+Before it settles, IOUT overshoots, about 5 µs after PD while the precharge is still held
+and GM_c starts against I_T: it peaked at 48.6 µA at typical, 81.8 µA at slow_cold and
+45.0 µA at fast_hot, and its least value was −0.03 µA. The demodulator's input device sees
+up to about eight times its 10 µA bias before READY, so it must not use IOUT until READY is
+high.
 
 Noise and dynamic range
 -----------------------

@@ -229,19 +229,21 @@ Settling read on a trailing mean
    state, fitted over the last three periods of the same run as a mean and five
    harmonics of the tone (``measure.periodic_settle_time``); the fit's own residual is
    printed and must stay under a quarter of the band. The trailing mean is still printed
-   as ``settle_mean_us``. In the wake run at typical (``signoff sim`` of the wake bench on
-   the tree of this commit) the new figure reads 15.73 µs and the trailing mean 19.73 µs;
-   the fit residual is 0.010%.
+   as ``settle_mean_us``. In the wake run at typical of the clean-clone CI run of f8c17d9
+   the new figure reads 15.73 µs and the trailing mean 19.73 µs, with a fit residual of
+   0.010%; at slow_cold 16.38 against 20.78 µs, at fast_hot 15.51 against 19.28 µs.
 
 Overshoot at wake-up
-   The output peaks at about 48 µA at typical and about 80 µA at slow_cold some 5 µs after
-   PD falls, during the precharge, with or without the early release. In power-down the
+   The output peaks 4.5 to 4.9 µs after PD falls, during the precharge: 48.6 µA at
+   typical, 81.8 µA at slow_cold and 45.0 µA at fast_hot in the clean-clone CI run of
+   f8c17d9, about as high as with the release at 13.25 µs. In power-down the
    precharge level vpre sits near the supply (1.79 V) and falls to about 1.08 V in the
    first 5 µs; while the capacitors follow it, GM_c's output rises before the I_T copy
    that it meets in the sum. A pull-down on vpre in power-down (nfet W=1 L=0.15, gate on
-   pd) was tried in a scratch run: the peak still reached 59.6 µA, and the analog power-down current read
-   261.7 nA at fast_hot against the 200 nA limit, so it was taken out. The output is not
-   held between 0 and twice its bias; the item stays open in ``signoff/pending``.
+   pd) was tried in a scratch run: the peak still reached 59.6 µA, and the analog
+   power-down current read 261.7 nA at fast_hot against the 200 nA limit, so it was taken
+   out. The output is not held between 0 and twice its bias; the item stays open in
+   ``signoff/pending``.
 
 Layout
 ------
@@ -288,7 +290,7 @@ The sequencer miscounts under default steps
    With a plain PULSE clock (5 ns edges, 1 kΩ source) and ngspice's default trtol=7 and
    chgtol=1e-14, the sequencer alone raised READY at the wrong count, and the whole
    circuit raised it 8.25 µs after PD with the extracted cells and 34.25 µs with the
-   schematic cells, against 13.25 µs (the RTL of that time). The cause is the step
+   schematic cells, against 13.25 µs (on bbd1415, with its RTL). The cause is the step
    control: the truncation-error estimate does not see the standard cells' internal
    nodes, which hold 1 to 2 fC, so steps of about 1 ns cross the gated clock edge, and a
    flop's master, its slave and the next flop's D resolve in one step. The flops then race:

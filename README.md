@@ -49,8 +49,8 @@ follows sqrt(I0).
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 624ecdf (`.ci/run` with an
-empty HOME, exit 0 in 20 minutes on 8 cores), whose tables are kept in
+The figures below are from the clean-clone CI run of commit f8c17d9 (`.ci/run` with an
+empty HOME, exit 0 in 10 min 51 s on 8 cores), whose tables are kept in
 `runs/signoff_caiman_phase.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`.
 The datasheet, `doc/datasheet.rst`, gives the same figures for an integrator.
 Every row of `signoff/caiman_phase.toml` simulates the whole circuit with `gm_cell` and
@@ -68,8 +68,9 @@ in `signoff/pending` with their reasons and best figures.
 | ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.61 dB | 1.49 dB (fast_hot) | met |
 | crossing spread, σ/mean of 30 samples | ≤ 0.01333 | 0.0118 | | met |
 | THD, 4 µA at 50 kHz | ≤ −40 dB | −40.9 dB | −39.2 dB (fast_hot) | open |
-| output settled from PD falling | ≤ 30 µs | 28.5 µs | 28.5 µs (typical) | met |
-| READY from PD falling | ≤ 30 µs | 13.25 µs | 13.25 µs | met |
+| output settled from PD falling, judged on the whole waveform | ≤ 30 µs | 15.73 µs | 16.38 µs (slow_cold) | met |
+| READY from PD falling | ≤ 30 µs | 23.25 µs | 23.25 µs | met |
+| READY minus the settle time (project row) | ≥ 0 µs | 7.52 µs | 6.87 µs (slow_cold) | met |
 | power-down current, fast_hot | ≤ 200 nA | | 168 nA | met |
 | active power | ≤ 400 µW | 317.5 µW | | met |
 | tone phase at 100 kHz | −183° to −177° | −180.03° | | met |
@@ -77,14 +78,20 @@ in `signoff/pending` with their reasons and best figures.
 | tone phase at every corner | −183° to −177° | −180.03° | −180.03° (typical) | met |
 | crossing after the search | 99.5 to 100.5 kHz | 99.99 kHz | 99.987 kHz (slow_cold, 85 °C) | met |
 | least loop phase margin | ≥ 45° | 55.6° | 55.6° (slow_cold) | met |
-| settled after a power-up from zero | ≤ 30 µs | 28.5 µs | 28.5 µs (typical) | met |
-| tone phase after that power-up | −183° to −177° | −179.98° | −179.81° (slow_cold) | met |
+| settled after a power-up from zero | ≤ 30 µs | 14.98 µs | 17.55 µs (slow_cold) | met |
+| tone phase after that power-up | −183° to −177° | −179.99° | −179.81° (slow_cold) | met |
 | output offset σ (stretch) | ≤ 50 nA | 1.28 µA | | missed |
 | model crossing against the transistors | ≤ 3% | 0.35% | 0.35% (typical) | met |
 | dynamic range, estimate from the model and .noise (stretch) | ≥ 50 dB | 38.1 dB | 37.9 dB (fast_hot) | missed |
 | sequencer bench failures | 0 | 0 | | met |
-| sequencer slack, slow and fast library, 5% derate | ≥ 0 ns | 0.65 ns slow, 0.19 ns fast | | met |
+| sequencer slack, slow and fast library, 5% derate | ≥ 0 ns | 0.68 ns slow, 0.20 ns fast | | met |
 | sequencer routing and DRC violations | 0 | 0 | | met |
+
+The tone's phase and gain, READY and the settle time all come from one wake-up run at each
+corner, whose transient took 172 to 182 s in that CI run. At wake-up the output overshoots
+before it settles: it peaks at 48.6 µA at typical, 81.8 µA at slow_cold and 45.0 µA at
+fast_hot, about 5 µs after PD falls, so it is not held under twice its bias; that item stands
+in `signoff/pending`.
 
 The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
 in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −46.1 dB at typical and

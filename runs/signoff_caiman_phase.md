@@ -1,4 +1,4 @@
-# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit 624ecdf: signoff run -j 8 signoff/caiman_phase.toml
+# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit f8c17d9: signoff run -j 8 signoff/caiman_phase.toml
 # verdict: SIGNOFF OPEN caiman_phase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -9,23 +9,24 @@
 | magnitude ripple, peak to peak, 1 kHz to 1 MHz, with I0 set for a 100 kHz crossing | at most 1.5 | 1.4873 | dB | fast_hot | 0.44222 | 1.4873 | met on the schematic |
 | mismatch spread of the crossing at fixed I0 before trim; 3 sigma of 4% is sigma/mean of 0.01333 | at most 0.01333 | 0.011815 | ratio | typical, sigma/mean of 30 samples | 0.011815 | 0.011815 | met on the schematic |
 | THD of a 4 uA-peak, 50 kHz tone on the 10 uA input bias, with I0 set for a 100 kHz crossing | at most -40 | -39.236 | dB | fast_hot | -40.92 | -39.236 | missed on the schematic |
-| output within 1% of its final value, from PD falling, with I0 set for a 100 kHz crossing | at most 30 | 28.454 | us | typical | 28.282 | 28.454 | met on the schematic |
-| READY rising, from PD falling | at most 30 | 13.251 | us | slow_cold | 13.25 | 13.251 | met on the schematic |
+| output within 1% of its final value, from PD falling, with I0 set for a 100 kHz crossing | at most 30 | 16.382 | us | slow_cold | 15.508 | 16.382 | met on the schematic |
+| READY rising, from PD falling | at most 30 | 23.251 | us | slow_cold | 23.25 | 23.251 | met on the schematic |
 | analog supply current in power-down, clock held | at most 200 | 168.42 | nA | fast_hot | 168.42 | 168.42 | met on the schematic |
-| power from both supplies, active, with I0 set for a 100 kHz crossing | at most 400 | 317.49 | uW | typical | 317.49 | 317.49 | met on the schematic |
+| power from both supplies, active, with I0 set for a 100 kHz crossing | at most 400 | 317.52 | uW | typical | 317.52 | 317.52 | met on the schematic |
 | output DC offset before trim, mismatch | at most 50 | 1281.5 | nA | typical, sigma of 30 samples | 1281.5 | 1281.5 | missed on the schematic (stretch) |
 | estimate from the model: .noise of the transistors and the THD limit | at least 50 | 37.85 | dB | fast_hot | 37.85 | 38.19 | missed on the schematic (stretch) |
 | phase of the output against the input for a 100 kHz tone, whole circuit in transient, I0 set for a 100 kHz crossing | at least -183, at most -177 | -180.03 | deg | typical | -180.03 | -180.03 | met on the schematic |
-| gain of the same 100 kHz tone | at least -0.5, at most 0.5 | 0.2883 | dB | typical | 0.2883 | 0.2883 | met on the schematic |
+| gain of the same 100 kHz tone | at least -0.5, at most 0.5 | 0.28779 | dB | typical | 0.28779 | 0.28779 | met on the schematic |
 | crossing after I0 is searched within the declared range for 100 kHz | at least 99.5, at most 100.5 | 99.987 | kHz | slow_cold temp=85 | 99.987 | 99.989 | met on the schematic |
 | phase of the 100 kHz tone at every corner, whole circuit in transient, in the state that the wake-up itself reaches | at least -183, at most -177 | -180.03 | deg | typical | -180.03 | -180.01 | met on the schematic |
 | least phase margin of the local feedback loops (flipped voltage followers and any regulated cascode) | at least 45 | 55.6 | deg | slow_cold | 55.6 | 55.9 | met |
-| output within 1% of its final value from PD falling, after both supplies ramped up from zero in 10 us with PD held high and every node starting at zero | at most 30 | 28.451 | us | typical | 28.199 | 28.451 | met on the schematic |
-| phase of the 100 kHz tone once settled after that start-up, so that a dead or second state fails | at least -183, at most -177 | -179.81 | deg | slow_cold | -180.01 | -179.81 | met on the schematic |
+| output within 1% of its final value from PD falling, after both supplies ramped up from zero in 10 us with PD held high and every node starting at zero | at most 30 | 17.546 | us | slow_cold | 14.979 | 17.546 | met on the schematic |
+| phase of the 100 kHz tone once settled after that start-up, so that a dead or second state fails | at least -183, at most -177 | -179.81 | deg | slow_cold | -180.02 | -179.81 | met on the schematic |
 | crossing from the model against the transistors, at the same corner and I0 | at most 3 | 0.3462 | % | typical | 0.0968 | 0.3462 | met on the schematic |
 | failed checks of the self-checking bench and the reset test (an unknown output is a failure) | at most 0 | 0 | count | typical | 0 | 0 | met |
-| worst setup or hold slack at the slow library corner, 5% derate | at least 0 | 0.6522 | ns | typical | 0.6522 | 0.6522 | met |
-| worst setup or hold slack at the fast library corner, 5% derate | at least 0 | 0.1926 | ns | typical | 0.1926 | 0.1926 | met |
+| worst setup or hold slack at the slow library corner, 5% derate | at least 0 | 0.683 | ns | typical | 0.683 | 0.683 | met |
+| worst setup or hold slack at the fast library corner, 5% derate | at least 0 | 0.2036 | ns | typical | 0.2036 | 0.2036 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 | count | typical | 0 | 0 | met |
+| READY minus the settle time from PD falling: READY rises only once the output has settled | at least 0 | 6.8692 | us | slow_cold | 6.8692 | 7.742 | met on the schematic |
 | largest difference of n1 and n2 between operating points started from every state held at 0.3 V and at VDDA - 0.3 V | at most 1 | 0 | mV | typical | 0 | 0 | met |
 | largest difference of n1 and n2 between that operating point and the state reached by a power-up from zero; the second state sat about 200 mV higher | at most 100 | 40.03 | mV | fast_hot | 14.53 | 40.03 | met |

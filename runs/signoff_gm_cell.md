@@ -1,4 +1,4 @@
-# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit 624ecdf: signoff run -j 8 signoff/gm_cell.toml
+# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit f8c17d9: signoff run -j 8 signoff/gm_cell.toml
 # verdict: SIGNOFF PASS gm_cell: 5 passed; not applicable: lef, rebuilt, goals, faults
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -1,4 +1,4 @@
-# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit 624ecdf: signoff run -j 8 signoff/sum_mirror.toml
+# clean-clone CI run (.ci/run, empty HOME, 8 cores) on commit f8c17d9: signoff run -j 8 signoff/sum_mirror.toml
 # verdict: SIGNOFF PASS sum_mirror: 6 passed; not applicable: lef, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
