@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, section as sec  # noqa: E402
 from model.ngspice import OutputError, SimulationError, read_figures, read_table, run_batch as run  # noqa: E402
+from whole_circuit import analog_deck  # noqa: E402
 
 THD_LIMIT_DB = -40.0
 TONE_HZ = 50e3
@@ -46,31 +47,6 @@ def circuit(cells_path):
     analog = swap(analog, "io_c n1 sum n2 vpre", "io_c n1 sum_t n2 vpre")
     analog = swap(analog, ".ends caiman_analog", "Vmeter_in sum sum_in 0\nVmeter_t sum_t sum 0\n.ends caiman_analog")
     return cells + "\n" + core + "\n" + analog
-
-
-def top(header, body, i0, control):
-    return f"""* model fit
-.include {header}
-{body}
-Vdd vdda 0 {{vdd}}
-Vpd pd 0 0
-Vpre pre 0 0
-Vpreb pre_b 0 {{vdd}}
-Isrc 0 iin dc 10u ac 1
-Rsrc iin 0 1meg
-Csrc iin 0 2p
-Ii0 0 i0 {i0}
-Ri0 i0 0 50meg
-Xdut vdda vdda vdda vdda vdda 0 pd pre pre_b iin i0 iout caiman_analog
-Vout iout ild 0
-XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.control
-set wr_vecnames
-set wr_singlescale
-{control}
-.endc
-.end
-"""
 
 
 OP_NAMES = {
@@ -325,7 +301,8 @@ def main():
         i0 = float(i0[1]) * 1e-6
 
         # analog level: operating point, crossing and output noise
-        text = top(header, circuit(cells_path), i0, ANALOG_CONTROL).replace("Vout iout ild 0", "Vout iout ild 0\nHout hout 0 Vout 1")
+        text = analog_deck("model fit", header, circuit(cells_path), i0,
+                           "set wr_vecnames\nset wr_singlescale\n" + ANALOG_CONTROL).replace("Vout iout ild 0", "Vout iout ild 0\nHout hout 0 Vout 1")
         log = run(folder, "analog", text)
         op = read_figures(log, list(OP_NAMES), prefix="op_")
         noise = read_figures(log, ["noise_out", "noise_r1", "noise_r2"])

@@ -15,20 +15,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.ngspice import SimulationError, run_batch  # noqa: E402
+from model.ngspice import OutputError, SimulationError, read_figures, run_batch  # noqa: E402
 
 ANALOG_BLOCKS = ["gm_cell", "input_mirror", "sum_mirror", "replica_bias", "precharge"]
 TONE_HZ = 100e3
 
 # rusage lines, as ngspice prints them, and the figure each becomes
 RUSAGE = {
-    "tran_points": r"Transient timepoints",
-    "tran_accepted": r"Accepted timepoints",
-    "tran_rejected": r"Rejected timepoints",
-    "tran_iterations": r"Transient iterations",
-    "total_iterations": r"Total iterations",
-    "tran_s": r"Transient analysis time",
-    "analysis_s": r"Total analysis time \(seconds\)",
+    "tran_points": "Transient timepoints",
+    "tran_accepted": "Accepted timepoints",
+    "tran_rejected": "Rejected timepoints",
+    "tran_iterations": "Transient iterations",
+    "total_iterations": "Total iterations",
+    "tran_s": "Transient analysis time",
+    "analysis_s": "Total analysis time (seconds)",
 }
 
 
@@ -150,11 +150,12 @@ echo "search_f_khz = $&f_khz"
 """
 
 
-def search_deck(header, cells_path):
-    return f"""* I0 for a 100 kHz crossing, analog level alone, active
+def analog_deck(title, header, body, i0, control):
+    """The analog level, active with pre low, between the pick-off model and the
+    demodulator's input device, with an AC source on IIN and I0 as given."""
+    return f"""* {title}
 .include {header}
-.include {ROOT / "benches/i0_range.inc"}
-{netlist(cells_path, whole=False)}
+{body}
 Vdd vdda 0 {{vdd}}
 Vpd pd 0 0
 Vpre pre 0 0
@@ -162,15 +163,22 @@ Vpreb pre_b 0 {{vdd}}
 Isrc 0 iin dc 10u ac 1
 Rsrc iin 0 1meg
 Csrc iin 0 2p
-Ii0 0 i0 {{i0_nom}}
+Ii0 0 i0 {i0}
 Ri0 i0 0 50meg
 Xdut vdda vdda vdda vdda vdda 0 pd pre pre_b iin i0 iout caiman_analog
 Vout iout ild 0
 XMload ild ild 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
-{SEARCH_CONTROL}.endc
+{control}
+.endc
 .end
 """
+
+
+def search_deck(header, cells_path):
+    body = f".include {ROOT / 'benches/i0_range.inc'}\n{netlist(cells_path, whole=False)}"
+    return analog_deck("I0 for a 100 kHz crossing, analog level alone, active", header, body,
+                       "{i0_nom}", SEARCH_CONTROL)
 
 
 def run(folder, name, text):
@@ -182,13 +190,11 @@ def run(folder, name, text):
 
 
 def number(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise BenchError(f"'{name} = ' found {len(found)} times in the log, expected once")
+    """The figure echoed once in log as 'name = number'."""
     try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"'{name} = {found[0]}' is not a number") from None
+        return read_figures(log, [name])[name]
+    except OutputError as error:
+        raise BenchError(str(error)) from None
 
 
 def search_i0(folder, header, cells_path):
@@ -217,16 +223,11 @@ rusage all
 
 def rusage(log):
     """ngspice's rusage figures of the run's transient."""
-    figures = {}
-    for name, label in RUSAGE.items():
-        found = re.findall(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log)
-        if len(found) != 1:
-            raise BenchError(f"rusage line '{label}' found {len(found)} times, expected once")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"rusage line '{label} = {found[0]}' is not a number") from None
-    return figures
+    try:
+        found = read_figures(log, list(RUSAGE.values()))
+    except OutputError as error:
+        raise BenchError(f"rusage: {error}") from None
+    return {name: found[label] for name, label in RUSAGE.items()}
 
 
 def bench(name, title, body, control, figures, errors):
