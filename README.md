@@ -125,8 +125,8 @@ crossings sit at the edge of the limit.
 | `doc/` | datasheet and its plots, design review, design notes and layout pictures |
 | `tests/` | tests of the project's own measurement code and generators; planted faults in `tests/cases/faults/` |
 
-`xschem/replica_bias.sch` is typed out by `scripts/replica_bias_sch.py`, `benches/i0_range.inc` by `scripts/i0_range.py` and the datasheet plots `doc/datasheet_*.png` by `scripts/datasheet_plots.py`. The other
-schematics, the SPICE levels, the layout scripts and the decks are hand-written.
+`benches/i0_range.inc` is typed out by `scripts/i0_range.py` and the datasheet plots `doc/datasheet_*.png` by `scripts/datasheet_plots.py`. The schematics,
+the SPICE levels, the layout scripts and the decks are hand-written.
 
 ## Layout
 
