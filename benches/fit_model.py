@@ -120,7 +120,7 @@ Vn2_in n2_in 0 dc {op['v2']} ac {{ac_o}}
 Vsum_in sum_in 0 {op['v_sum']}
 
 * replica bias, its outputs held
-Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c it1 it_sum is vpre vbn vbp vcn vcp replica_bias
+Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c it1 it_sum is vpre vbn vbp vcn vcp vct replica_bias
 Vt1 it1 0 dc {op['v1']} ac {{ac_o}}
 Vts it_sum 0 {op['v_sum']}
 Vis is 0 dc {op['v2']} ac {{ac_o}}
@@ -142,7 +142,7 @@ Ib_s b_s 0 dc {op['i_b']} ac {{ac_b}}
 Ic_s c_s 0 dc {op['i_c']} ac {{ac_c}}
 Isum_s sum_s 0 dc {op['i_sum_in'] - op['i_sum_t']} ac {{ac_s}}
 Vn2_s n2_s 0 dc {op['v2']} ac {{ac_o}}
-Xsum vdda 0 pd pd_b n2_s b_s c_s sum_s iout_s vcn vcp sum_mirror
+Xsum vdda 0 pd pd_b n2_s b_s c_s sum_s iout_s vcn vcp vct sum_mirror
 Vout_s iout_s ild_s 0
 XMload_s ild_s ild_s 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -137,7 +137,7 @@ Isrc 0 iin 10u
 Xin 0 pd_b iin n2 sum vcn input_mirror
 Vn2 n2 0 1.1
 Vsum sum 0 1.1
-Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c it1 it_sum is vpre vbn vbp vcn vcp replica_bias
+Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c it1 it_sum is vpre vbn vbp vcn vcp vct replica_bias
 Vb io_b 0 1.0
 Vc io_c 0 1.0
 Vt1 it1 0 1.1

@@ -6,9 +6,9 @@
 * block by block. The top ties them all to VDDA.
 .subckt caiman_analog vdda_a vdda_b vdda_c vdda_sum vdda_bias vss pd pre pre_b iin i0 iout
 
-Xcore vdda_a vdda_b vdda_c vdda_sum vss pd pd_b n1 n2 io_a io_b io_c sum iout vbn vbp vcn vcp core
+Xcore vdda_a vdda_b vdda_c vdda_sum vss pd pd_b n1 n2 io_a io_b io_c sum iout vbn vbp vcn vcp vct core
 Xin vss pd_b iin n2 sum vcn input_mirror
-Xbias vdda_bias vss pd pd_b pre_b i0 iin io_a io_b io_c n1 sum n2 vpre vbn vbp vcn vcp replica_bias
+Xbias vdda_bias vss pd pd_b pre_b i0 iin io_a io_b io_c n1 sum n2 vpre vbn vbp vcn vcp vct replica_bias
 Xpre vdda_bias vss pre pre_b n1 n2 vpre precharge
 
 * C1, node 1: 11 units in series with the lead resistor, 3 units straight to ground

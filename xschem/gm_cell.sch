@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=ld}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l56 lab=vss}
 T {Iz/4 for the level shifter, from vss: a copy on node r left triode once r rose,\nand a fixed bias slowed the cell and doubled the ripple} 1640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=120 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1980 -100 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l72 lab=vss}
 T {follower; r = vbn - VGS, near 0.15 V} 2040 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MRS W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MRS W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l75 lab=vss}

@@ -21,6 +21,7 @@ C {devices/iopin.sym} -380 -260 0 0 {name=p8 lab=sum}
 C {devices/iopin.sym} -380 -240 0 0 {name=p9 lab=iout}
 C {devices/ipin.sym} -380 -220 0 0 {name=p10 lab=vcn}
 C {devices/ipin.sym} -380 -200 0 0 {name=p11 lab=vcp}
+C {devices/ipin.sym} -380 -180 0 0 {name=p11_vct lab=vct}
 T {GM_b into node 2} 0 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=PB[1:0] W=3.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 lab=vdda}
@@ -31,7 +32,7 @@ T {Small turn-round units: every gate on b_out and c_out delays the loop,
 and the turn-round error cancels in the depth.} 40 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=KPB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=pbx}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vcp}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vct}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=b_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdda}
 T {cascoded diode: PB sees the drain voltage of PBC} 40 -190 0 0 0.2 0.2 {}
@@ -43,7 +44,7 @@ C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=vdda}
 T {1:1 copy} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=KB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l13 lab=bk}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=vcp}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=vct}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=n2}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=vdda}
 T {cascode: node 2 must stay lossless} 40 90 0 0 0.2 0.2 {}
@@ -56,7 +57,7 @@ C {devices/lab_pin.sym} 420 -340 0 1 {name=l20 lab=vdda}
 T {takes GM_c's raw output} 440 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=KPC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l21 lab=pcx}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=vcp}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=vct}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l23 lab=c_out}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l24 lab=vdda}
 T {Cascoded diode: PC and PCC see the same drain voltage,
@@ -69,7 +70,7 @@ C {devices/lab_pin.sym} 420 -60 0 1 {name=l28 lab=vdda}
 T {1:1 copy into the nfet array} 440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 80 0 0 {name=KPCC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l29 lab=pccx}
-C {devices/lab_pin.sym} 380 80 0 0 {name=l30 lab=vcp}
+C {devices/lab_pin.sym} 380 80 0 0 {name=l30 lab=vct}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l31 lab=nc}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l32 lab=vdda}
 T {cascode, the size of KPC} 440 90 0 0 0.2 0.2 {}
