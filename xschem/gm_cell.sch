@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=ld}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l56 lab=vss}
 T {Iz/4 for the level shifter, from vss: a copy on node r left triode once r rose,\nand a fixed bias slowed the cell and doubled the ripple} 1640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=120 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MQ W=160 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 2820 -70 0 1 {name=l146 lab=r}
 C {devices/lab_pin.sym} 2820 -100 0 1 {name=l147 lab=vss}
 T {one bias unit like MRF; off in power-down with vbn} 2840 -90 0 0 0.2 0.2 {}
 T {shifter bias} 3200 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -280 0 0 {name=P4D W=5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -280 0 0 {name=P4D W=10 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -310 0 1 {name=l150 lab=vdda}
 C {devices/lab_pin.sym} 3180 -280 0 0 {name=l151 lab=p4}
 C {devices/lab_pin.sym} 3220 -250 0 1 {name=l152 lab=ld}

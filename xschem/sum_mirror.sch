@@ -23,7 +23,7 @@ C {devices/ipin.sym} -380 -220 0 0 {name=p10 lab=vcn}
 C {devices/ipin.sym} -380 -200 0 0 {name=p11 lab=vcp}
 C {devices/ipin.sym} -380 -180 0 0 {name=p11_vct lab=vct}
 T {GM_b into node 2} 0 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=PB[1:0] W=3.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=PB[1:0] W=3.5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=b_out}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l3 lab=pbx}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vct}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=b_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdda}
 T {cascoded diode: PB sees the drain voltage of PBC} 40 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=PBC[1:0] W=3.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=PBC[1:0] W=3.5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 lab=b_out}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=bk}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=n2}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=vdda}
 T {cascode: node 2 must stay lossless} 40 90 0 0 0.2 0.2 {}
 T {GM_c turn-round} 400 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=PC[1:0] W=3.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=PC[1:0] W=3.5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 380 -340 0 0 {name=l18 lab=c_out}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l19 lab=pcx}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l23 lab=c_out}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l24 lab=vdda}
 T {Cascoded diode: PC and PCC see the same drain voltage,
 so the sum's DC copy of GM_c tracks I_T.} 440 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=PCC[1:0] W=3.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=PCC[1:0] W=3.5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l26 lab=c_out}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l27 lab=pccx}
