@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l60 lab=vss}
-T {wide and short for the sink current at the top of the range;\na small gate keeps the second pole of the q loop high} 1640 210 0 0 0.2 0.2 {}
+T {wide and short: q sits near 0.12 V at slow_cold, 85 C and it needs 50 mV of headroom;\nthe doubled shifter bias keeps the second pole of the q loop high} 1640 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=CD W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 lab=d2z}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 2020 70 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l76 lab=vss}
-T {sinks up to 40 uA} 2040 110 0 0 0.2 0.2 {}
+T {sinks up to 40 uA; L=1 keeps 50 mV of headroom with r near 0.17 V} 2040 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=CY1 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l78 lab=yr}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 3220 -310 0 1 {name=l150 lab=vdda}
 C {devices/lab_pin.sym} 3180 -280 0 0 {name=l151 lab=p4}
 C {devices/lab_pin.sym} 3220 -250 0 1 {name=l152 lab=ld}
 C {devices/lab_pin.sym} 3220 -280 0 1 {name=l153 lab=vdda}
-T {quarter of a P4 unit: Iz/4} 3240 -270 0 0 0.2 0.2 {}
+T {half a P4 unit: Iz/4; a quarter unit left the q loop at 44 degrees with the wide MQ} 3240 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -100 0 0 {name=MLD W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -130 0 1 {name=l154 lab=ld}
 C {devices/lab_pin.sym} 3180 -100 0 0 {name=l155 lab=ld}

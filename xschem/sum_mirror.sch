@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=b_out}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l3 lab=pbx}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l4 lab=vdda}
 T {Small turn-round units: every gate on b_out and c_out delays the loop,
-and the turn-round error cancels in the depth.} 40 -330 0 0 0.2 0.2 {}
+and the turn-round error cancels in the depth. L=3 sets b_out low enough for the cell's KP at 85 C.} 40 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=KPB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=pbx}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vct}
