@@ -14,7 +14,7 @@ include mk/wake_seq.mk
 include mk/layout.mk
 include mk/wake_seq_flow.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom crossings record datasheet-plots
+.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom budget crossings record datasheet-plots
 
 all: netlists wake_seq layout characterise
 
@@ -63,6 +63,18 @@ headroom: netlists
 	for log in build/headroom/spec/headroom/*/run.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^least headroom' $$log | tr '\n' ' ')"; \
 	done | tee -a runs/headroom.txt
+
+# voltage budget of the cells at the top of the range, slow and hot, and at the bottom, fast and cold
+BUDGET_TOP := build/budget/top/spec/budget/slow_cold_temp_85.0/budget.json
+BUDGET_BOTTOM := build/budget/bottom/spec/budget/fast_hot_temp_-40.0/budget.json
+budget: netlists
+	mkdir -p runs
+	signoff sim signoff/caiman_phase.toml budget --schematic --corner slow_cold --at temp=85 --out build/budget/top
+	signoff sim signoff/caiman_phase.toml budget --schematic --corner fast_hot --at temp=-40 --out build/budget/bottom
+	{ echo '# make budget: signoff sim signoff/caiman_phase.toml budget --schematic --corner slow_cold --at temp=85,' \
+	    'then --corner fast_hot --at temp=-40, then $(PYTHON) benches/budget.py report $(BUDGET_TOP) $(BUDGET_BOTTOM)'; \
+	  echo; $(PYTHON) benches/budget.py report $(BUDGET_TOP) $(BUDGET_BOTTOM); } > build/budget/voltage_budget.txt
+	mv build/budget/voltage_budget.txt runs/voltage_budget.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 crossings: netlists wake_seq layout

@@ -11,6 +11,13 @@ FAILED = re.compile(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small"
 # the supplies with every node at zero and never presets the replica filter.
 FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
 
+# A deck that lets an operating point fail must deselect the fallback (optran with a
+# zero step) before its first op; each failure then leaves exactly these lines.
+FALLBACK_OFF = re.compile(r"optran\s+\S+\s+\S+\s+\S+\s+0\s+\S+\s+\S+")
+OP_FAILED = re.compile(r"(?im)^\s*(error: the operating point could not be simulated successfully\.|"
+                       r"any of the following steps may fail\.!|warning: source stepping failed|"
+                       r"op simulation\(s\) aborted)\s*$")
+
 
 class OutputError(Exception):
     pass
@@ -20,21 +27,36 @@ class SimulationError(Exception):
     pass
 
 
-def run_batch(folder, name, text, fallback=False):
+def fallback_off(text):
+    """True when every optran line of the deck has a zero step and one comes before the first op."""
+    lines = [line.strip().lower() for line in text.splitlines()]
+    settings = [k for k, line in enumerate(lines) if line.split()[:1] == ["optran"]]
+    analyses = [k for k, line in enumerate(lines) if line.split()[:1] == ["op"]]
+    if not settings or not all(FALLBACK_OFF.fullmatch(lines[k]) for k in settings):
+        return False
+    return not analyses or settings[0] < analyses[0]
+
+
+def run_batch(folder, name, text, fallback=False, op_may_fail=False):
     """Write NAME.sp in folder, run ngspice -b on it there and keep NAME.log; return the log.
 
     Raises SimulationError when ngspice exits non-zero or logs an error, and, unless
     fallback is true, when an operating point converged only by the transient fallback.
+    With op_may_fail, an operating point may fail outright: the deck must deselect the
+    fallback and test $sim_status itself.
     """
     folder = Path(folder)
+    if op_may_fail and not fallback_off(text):
+        raise SimulationError(f"{name}.sp lets an operating point fail but leaves the transient fallback on")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or FAILED.search(log):
+    checked = OP_FAILED.sub("", log) if op_may_fail else log
+    if result.returncode != 0 or FAILED.search(checked):
         raise SimulationError(f"ngspice failed on {deck.name}, see {name}.log")
-    if not fallback and FALLBACK.search(log):
+    if not fallback and FALLBACK.search(checked):
         raise SimulationError(f"{deck.name}: an operating point converged only by ngspice's "
                               f"transient fallback, see {name}.log")
     return log
