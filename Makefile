@@ -14,7 +14,7 @@ include mk/wake_seq.mk
 include mk/layout.mk
 include mk/wake_seq_flow.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom crossings record datasheet-plots
+.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom range-sweep crossings record datasheet-plots
 
 all: netlists wake_seq layout characterise
 
@@ -55,14 +55,25 @@ spread300: netlists
 	echo '# make spread300: signoff sim signoff/caiman_phase.toml fixed --corner typical --samples 300' > runs/fixed_300.txt
 	signoff sim signoff/caiman_phase.toml fixed --corner typical --samples 300 | tee -a runs/fixed_300.txt
 
-# least V_DS - V_dsat at both ends of the range, slow and hot corners included
+# least V_DS - V_dsat at both ends of the range and at each corner's own nominal I0, slow and hot corners included
 headroom: netlists
 	mkdir -p runs
 	echo '# make headroom: signoff sim signoff/caiman_phase.toml headroom --schematic --corner typical,slow_cold,fast_hot --at temp=-40,85' > runs/headroom.txt
-	signoff sim signoff/caiman_phase.toml headroom --schematic --corner typical,slow_cold,fast_hot --at temp=-40,85 --out build/headroom | tee -a runs/headroom.txt
-	for log in build/headroom/spec/headroom/*/run.log; do \
-	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^least headroom' $$log | tr '\n' ' ')"; \
+	signoff sim signoff/caiman_phase.toml headroom --schematic --corner typical,slow_cold,fast_hot --at temp=-40,85 \
+	  --out build/headroom -j $(JOBS) | tee -a runs/headroom.txt
+	for log in build/headroom/spec/headroom/*/command.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^least headroom\|^no headroom' $$log | tr '\n' ' ')"; \
 	done | tee -a runs/headroom.txt
+
+# crossing and ripple at 12 points across the declared range, each reached by continuation in I0
+range-sweep: netlists layout
+	mkdir -p runs
+	echo '# make range-sweep: signoff sim signoff/caiman_phase.toml range_sweep --corner typical,slow_cold,fast_hot --at temp=-40,85' > runs/range_sweep.txt
+	signoff sim signoff/caiman_phase.toml range_sweep --corner typical,slow_cold,fast_hot --at temp=-40,85 \
+	  --out build/range_sweep -j $(JOBS) > build/range_sweep.log
+	for log in build/range_sweep/spec/range_sweep/*_temp_*/command.log; do \
+	  sed "s/^/$$(basename $$(dirname $$log)): /" $$log; \
+	done | tee -a runs/range_sweep.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 crossings: netlists wake_seq layout

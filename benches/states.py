@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.ngspice import SimulationError, run_batch  # noqa: E402
+from continuation import Chain, ContinuationError, RawError, declared_range, read_raw, states_at  # noqa: E402
 
 CELLS = ["replica_bias", "input_mirror", "sum_mirror", "precharge"]
 CELL_NODES = ["r", "q", "a", "b", "d2", "g", "p4", "ex", "yr", "oh", "ol", "kb"]
@@ -35,7 +36,7 @@ def circuit(cell_text, folder="build/xschem"):
     return text + "\n" + core + "\n" + analog
 
 
-def deck(header, body, control, pd_source, supply="{vdd}"):
+def deck(header, body, control, pd_source, supply="{vdd}", i0="{i0_nom}"):
     return f"""* operating state
 .include {header}
 {body}
@@ -47,7 +48,7 @@ Vpreb pre_b 0 {supply}
 Isrc 0 iin dc 10u
 Rsrc iin 0 1meg
 Csrc iin 0 2p
-Ii0 0 i0 {{i0_nom}}
+Ii0 0 i0 {i0}
 Ri0 i0 0 50meg
 Xdut vdda vdda vdda vdda vdda 0 pd pre pre_b iin i0 iout caiman_analog
 Vout iout ild 0
@@ -91,9 +92,73 @@ def run(folder, name, text):
     # The power-up starts with uic and has no operating point; every other deck's
     # operating point must converge on its own.
     try:
-        return run_batch(folder, f"states_{name}", text, fallback=name == "powerup")
+        return run_batch(folder, f"states_{name}", text, fallback=name.startswith("powerup"))
     except SimulationError as error:
         raise StateError(str(error)) from None
+
+
+# Power-up: every node starts at zero, the supply ramps over 10 us with PD high,
+# PD falls 50 us later, and the state is read at the end.
+POWERUP_PD = "Vpd pd 0 PWL(0 0 10u {vdd} 60u {vdd} 60.01u 0)"
+POWERUP_SUPPLY = "PWL(0 0 10u {vdd})"
+RANGE_POWERUP_TIME = 300e-6
+
+
+def range_points(temperature, limits):
+    """The points of the range whose state is checked: both ends, and 10 uA at -40 C."""
+    points = {"lo": limits["i0_lo"], "hi": limits["i0_hi"]}
+    if abs(temperature + 40) < 0.5:
+        points["10ua"] = 10e-6
+    return points
+
+
+def continued(chain, points):
+    """The continuation's state at each point, or the reason it has none."""
+    below = sorted((i0 for i0 in points.values() if i0 < chain.start), reverse=True)
+    above = sorted(i0 for i0 in points.values() if i0 > chain.start)
+    found = {}
+    for name, targets in (("ramp_down", below), ("ramp_up", above)):
+        if targets:
+            found.update(zip(targets, chain.walk(name, targets)))
+    return {label: found[i0] for label, i0 in points.items()}
+
+
+def powered_up(chain, folder, header, body, label, i0):
+    """The DC state that a power-up with the PD preset at i0 leads to.
+
+    The replica's input filter is still moving at the end of the power-up, so its last
+    state seeds a plain Newton op, which settles it on the same branch.
+    """
+    saves = "\n".join(f"save {node}" for node in chain.state)
+    text = deck(header, body, f"{saves}\ntran 0.2u {RANGE_POWERUP_TIME:.6g} uic\n"
+                f"set filetype=ascii\nwrite powerup_{label}.raw", POWERUP_PD, POWERUP_SUPPLY, f"{i0:.9g}")
+    run(folder, f"powerup_{label}", text)
+    try:
+        names, data = read_raw(folder / f"powerup_{label}.raw")
+        state = states_at(names, data, [RANGE_POWERUP_TIME])[0]
+    except RawError as error:
+        raise ContinuationError(f"powerup_{label}.raw: {error}") from None
+    if state is None:
+        raise ContinuationError(f"the power-up at {i0 * 1e6:.4g} uA ended early")
+    _, reached = chain.point(f"powerup_{label}_op", state, i0, tolerance=None)
+    return state, reached
+
+
+def range_states(chain, folder, header, body, points, nominal):
+    """Per point, the largest difference of n1 and n2 from the continuation's state, in volts,
+    of the power-up's DC state and of the power-up's last transient state."""
+    chain.nominal(nominal)
+    along = continued(chain, points)
+    states = [f"v(xdut.{state})" for state in STATES]
+    differences = {}
+    for label, i0 in points.items():
+        state = along[label]
+        if isinstance(state, ContinuationError):
+            raise ContinuationError(f"no state by continuation at {i0 * 1e6:.4g} uA: {state}")
+        ending, reached = powered_up(chain, folder, header, body, label, i0)
+        differences[label] = (max(abs(reached[node] - state[node]) for node in states),
+                              max(abs(ending[node] - state[node]) for node in states))
+    return differences
 
 
 def main():
@@ -101,21 +166,22 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         body = circuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        supply = float(re.search(r"(?m)^\.param vdd=([0-9.]+)", Path(header).read_text())[1])
-    except (KeyError, OSError, TypeError) as error:
+        header_text = Path(header).read_text()
+        supply = float(re.search(r"(?m)^\.param vdd=([0-9.]+)", header_text)[1])
+        temperature = float(re.search(r"(?m)^\.temp\s+(-?[0-9.]+)", header_text)[1])
+        limits = declared_range()
+    except (KeyError, OSError, TypeError, ContinuationError) as error:
         print(f"states.py: error: {error}", file=sys.stderr)
         return 1
     names = nodes()
     report = report_lines(names)
     pd_low = "Vpd pd 0 0"
 
-    # Power-up: every node starts at zero, the supply ramps over 10 us with PD high,
-    # PD falls 50 us later, and the state is read 140 us after that.
     last = "let last = length(time) - 1\n"
     readout = "\n".join(f'let s{k} = v({name})[last]\necho "state_{k} = $&s{k}"' for k, name in enumerate(names))
     powerup = deck(header, body, f"tran 0.2u 200u uic\n{last}{readout}\n"
                    'let filter = v(xdut.xbias.vgf)[last]\necho "vgf_powerup = $&filter"',
-                   "Vpd pd 0 PWL(0 0 10u {vdd} 60u {vdd} 60.01u 0)", "PWL(0 0 10u {vdd})")
+                   POWERUP_PD, POWERUP_SUPPLY)
     try:
         reached = read_states(run(folder, "powerup", powerup), len(names))
         low = read_states(run(folder, "low", deck(header, body + "\n" + held("0.3"), "op\n" + report, pd_low)), len(names))
@@ -150,6 +216,19 @@ def main():
     print(f"held_mv = {1e3 * largest_difference(low[:count], high[:count]):.2f}")
     print(f"held_node_mv = {1e3 * largest_difference(low, high):.2f}")
     print(f"state_mv = {1e3 * max(largest_difference(reached[:count], low[:count]), largest_difference(reached[:count], high[:count])):.2f}")
+
+    # One state at the range's points: a failure there prints its reason and no range figure.
+    points = range_points(temperature, limits)
+    try:
+        chain = Chain(folder, header, body=body)
+        differences = range_states(chain, folder, header, body, points, limits["i0_nom"])
+    except (OSError, StateError, ContinuationError) as error:
+        print(f"no range_state_mv: {error}")
+        return 0
+    for label, (settled, ending) in differences.items():
+        print(f"range_state_{label}_mv = {1e3 * settled:.2f}")
+        print(f"range_powerup_{label}_mv = {1e3 * ending:.2f}")
+    print(f"range_state_mv = {1e3 * max(settled for settled, _ in differences.values()):.2f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's folder: phase and magnitude, tuning law, wake-up, and the model's cascade."""
+"""Datasheet plots from a sign-off run's folder and the range sweep: phase and magnitude, tuning law, wake-up, and the model's cascade."""
 import argparse
-import csv
 import json
 import math
 import sys
@@ -17,6 +16,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import section as sec  # noqa: E402
 from model.ngspice import read_table  # noqa: E402
+from range_sweep import SweepError, read_range_sweep  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 
@@ -59,28 +59,33 @@ def phase_plot(run, label, out):
     figure.savefig(out, dpi=90)
 
 
-def tuning_plot(run, label, range_inc, out):
+def tuning_plot(run, label, range_inc, sweep, out):
     text = Path(range_inc).read_text()
     values = {name: float(text.split(f"{name}=")[1].split("u")[0]) for name in ("i0_lo", "i0_nom", "i0_hi")}
+    try:
+        curves = read_range_sweep(sweep)
+    except SweepError as error:
+        raise SystemExit(str(error)) from None
     figure, axis = plt.subplots(figsize=(6, 4))
     i0 = np.geomspace(values["i0_lo"], values["i0_hi"], 25)
+    colours = {corner: f"C{k}" for k, corner in enumerate(CORNERS)}
     for corner in CORNERS:
         section = load_section(run / "spec" / "model" / corner / "section.json")
         crossing = [sec.f180(with_i0(section, x / values["i0_nom"]), 1e3, 3e6) / 1e3 for x in i0]
-        axis.loglog(i0, crossing, label=f"{corner}, model")
-    with open(run / "spec" / "values.csv") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] in ("tune_low", "tune_high"):
-                current = values["i0_lo"] if row["row"] == "tune_low" else values["i0_hi"]
-                axis.plot(current, float(row["value"]), "kx")
-    axis.plot([], [], "kx", label="transistors, -40 C and 85 C")
-    axis.axhspan(70, 140, color="grey", alpha=0.1)
+        axis.loglog(i0, crossing, ":", color=colours[corner], linewidth=0.8)
+    for (corner, temperature), pairs in sorted(curves.items()):
+        current, crossing = zip(*pairs)
+        axis.loglog(current, crossing, "-" if temperature < 0 else "--", marker=".",
+                    color=colours.get(corner, "k"), label=f"{corner}, {temperature:g} C")
+    axis.plot([], [], "k:", linewidth=0.8, label="model, corner's own temperature")
+    for limit in (70, 140):
+        axis.axhline(limit, color="grey", linewidth=0.8)
     axis.axvline(values["i0_nom"], color="grey", linewidth=0.5)
     axis.set_xlabel("I0 (uA)")
     axis.set_ylabel("-180 deg crossing (kHz)")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title(f"tuning law over the declared range ({label})", fontsize=9)
+    axis.set_title(f"tuning law over the declared range, transistors from {Path(sweep).name} ({label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -138,12 +143,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/caiman_phase")
     parser.add_argument("--label", required=True, help="the run that made the figures, printed on each plot")
+    parser.add_argument("--sweep", default="runs/range_sweep.txt", help="the record of make range-sweep")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     phase_plot(run, args.label, out / "datasheet_phase.png")
-    tuning_plot(run, args.label, "benches/i0_range.inc", out / "datasheet_tuning.png")
+    tuning_plot(run, args.label, "benches/i0_range.inc", args.sweep, out / "datasheet_tuning.png")
     wake_plot(run, args.label, out / "datasheet_wake.png")
     cascade_plot(run, args.label, out / "datasheet_model.png")
     return 0

@@ -31,9 +31,9 @@ def start(corner, temperature):
 
 def grid(process, corner):
     text = process.communicate()[0]
-    # The summary line of signoff sim is cut short, so the grid is read from the bench's own log.
+    # The summary line of signoff sim is cut short, so the grid is read from the bench's own output.
     out = process.args[process.args.index("--out") + 1]
-    for log in sorted(Path(out).glob("spec/range/*/run.log")):
+    for log in sorted(Path(out).glob("spec/range/*/command.log")):
         text += "\n" + log.read_text()
     currents = {int(k): float(v) for k, v in re.findall(r"grid_i0_ua_(\d+) ?= ?([-0-9.e+]+)", text)}
     crossings = {int(k): float(v) for k, v in re.findall(r"grid_f180_khz_(\d+) ?= ?([-0-9.e+]+)", text)}

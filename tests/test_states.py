@@ -40,3 +40,36 @@ def test_every_cell_and_the_replica_are_listed():
     assert names[:2] == ["xdut.n1", "xdut.n2"]
     assert all(f"xdut.xcore.xgm_{cell}.q" in names for cell in "abc")
     assert "xdut.xbias.rr" in names and len(names) == len(set(names))
+
+
+# points of the range whose state is checked
+LIMITS = {"i0_lo": 0.889e-6, "i0_nom": 4.157e-6, "i0_hi": 12.8e-6}
+
+
+def test_range_points_at_minus_40_include_10_ua():
+    assert states.range_points(-40.0, LIMITS) == {"lo": 0.889e-6, "hi": 12.8e-6, "10ua": 10e-6}
+
+
+@pytest.mark.parametrize("temperature", [85.0, 27.0, -39.0])
+def test_range_points_elsewhere_are_the_ends(temperature):
+    assert states.range_points(temperature, LIMITS) == {"lo": 0.889e-6, "hi": 12.8e-6}
+
+
+class Walker:
+    """Stands in for a chain: records each ramp and answers with the targets."""
+
+    start = 4.157e-6
+
+    def __init__(self):
+        self.ramps = []
+
+    def walk(self, name, targets):
+        self.ramps.append((name, list(targets)))
+        return [f"state at {target:g}" for target in targets]
+
+
+def test_continued_walks_away_from_the_nominal_in_order():
+    walker = Walker()
+    found = states.continued(walker, {"lo": 0.889e-6, "hi": 12.8e-6, "10ua": 10e-6})
+    assert walker.ramps == [("ramp_down", [0.889e-6]), ("ramp_up", [10e-6, 12.8e-6])]
+    assert found == {"lo": "state at 8.89e-07", "hi": "state at 1.28e-05", "10ua": "state at 1e-05"}
