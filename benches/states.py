@@ -101,7 +101,7 @@ def run(folder, name, text):
 # PD falls 50 us later, and the state is read at the end.
 POWERUP_PD = "Vpd pd 0 PWL(0 0 10u {vdd} 60u {vdd} 60.01u 0)"
 POWERUP_SUPPLY = "PWL(0 0 10u {vdd})"
-RANGE_POWERUP_TIME = 300e-6
+RANGE_POWERUP_TIME = 200e-6
 
 
 def range_points(temperature, limits):
@@ -129,8 +129,9 @@ def powered_up(chain, folder, header, body, label, i0):
     The replica's input filter is still moving at the end of the power-up, so its last
     state seeds a plain Newton op, which settles it on the same branch.
     """
+    # Only the branch comes from the power-up, so its steps may be coarser than the nominal one's.
     saves = "\n".join(f"save {node}" for node in chain.state)
-    text = deck(header, body, f"{saves}\ntran 0.2u {RANGE_POWERUP_TIME:.6g} uic\n"
+    text = deck(header, body, f"{saves}\ntran 0.2u {RANGE_POWERUP_TIME:.6g} 0 1u uic\n"
                 f"set filetype=ascii\nwrite powerup_{label}.raw", POWERUP_PD, POWERUP_SUPPLY, f"{i0:.9g}")
     run(folder, f"powerup_{label}", text)
     try:
