@@ -191,7 +191,7 @@ set cursor(p) 1.5
 # pair follow in one group.
 mos n CY1 nfet_01v8_lvt 18 20 vss yr vss
 mos n CY2 nfet_01v8_lvt 18 20 vss yr vss
-mos_parts 4 n MRS nfet_01v8 40 2 r yr vss
+mos_parts 4 n MRS nfet_01v8 40 1 r yr vss
 mos n MRF nfet_01v8 8 4 yr vbn r
 mos n MKS nfet_01v8 8 4 kb vbn r
 mos n DY nfet_01v8 1 0.15 yr pd vss
@@ -206,7 +206,7 @@ mos n MO2 nfet_01v8 3 10 ol b r
 mos n MLD nfet_01v8 3 4 ld ld vss
 mos n MLB nfet_01v8 3 4 g ld vss
 mos n MLS nfet_01v8_lvt 10 0.5 vdda d2 g
-mos_parts 4 n MQ nfet_01v8 40 1 q g vss
+mos_parts 8 n MQ nfet_01v8 160 0.5 q g vss
 mos n DD nfet_01v8 1 0.15 d2 pd vss
 mos_parts 8 n KN nfet_01v8_lvt 80 1 out b ol
 mos n CD nfet_01v8_lvt 18 20 vss d2z vss
@@ -231,7 +231,7 @@ mos_parts 2 p P4C1 pfet_01v8_lvt 20 3 d2 p4 vdda
 mos_parts 2 p P41 pfet_01v8_lvt 20 3 p4 p4 vdda
 mos_parts 2 p P42 pfet_01v8_lvt 20 3 p4 p4 vdda
 mos_parts 2 p P4C2 pfet_01v8_lvt 20 3 d2 p4 vdda
-mos p P4D pfet_01v8_lvt 5 3 ld p4 vdda
+mos p P4D pfet_01v8_lvt 10 3 ld p4 vdda
 mos p U4 pfet_01v8 1 0.15 p4 pd_b vdda
 mos p MKB pfet_01v8_lvt 1 10 kb kb vdda
 mos_parts 4 p KP pfet_01v8_lvt 40 1 out kb oh

@@ -14,7 +14,7 @@ load sum_mirror
 set kind(n33) {sky130_fd_pr__nfet_01v8 3 3}
 set kind(n101) {sky130_fd_pr__nfet_01v8 10 1}
 set kind(nsw) {sky130_fd_pr__nfet_01v8 1 0.15}
-set kind(p352) {sky130_fd_pr__pfet_01v8_lvt 3.5 2}
+set kind(p353) {sky130_fd_pr__pfet_01v8_lvt 3.5 3}
 set kind(p101) {sky130_fd_pr__pfet_01v8_lvt 10 1}
 set kind(p106) {sky130_fd_pr__pfet_01v8_lvt 10 6}
 set kind(psw) {sky130_fd_pr__pfet_01v8 1 0.15}
@@ -25,14 +25,14 @@ set kind(psw) {sky130_fd_pr__pfet_01v8 1 0.15}
 # Dummies have every terminal on the rail, so LVS drops them.
 set rows {
   A up down {
-    {{DA0 p352 vdda vdda vdda} {PB1 p352 vdda pbx b_out} {PBC1 p352 vdda bk b_out}
-     {PBC2 p352 vdda bk b_out} {PB2 p352 vdda pbx b_out} {DA1 p352 vdda vdda vdda}
-     {PC1 p352 vdda pcx c_out} {PCC1 p352 vdda pccx c_out} {PCC2 p352 vdda pccx c_out}
-     {PC2 p352 vdda pcx c_out} {DA2 p352 vdda vdda vdda}}
+    {{DA0 p353 vdda vdda vdda} {PB1 p353 vdda pbx b_out} {PBC1 p353 vdda bk b_out}
+     {PBC2 p353 vdda bk b_out} {PB2 p353 vdda pbx b_out} {DA1 p353 vdda vdda vdda}
+     {PC1 p353 vdda pcx c_out} {PCC1 p353 vdda pccx c_out} {PCC2 p353 vdda pccx c_out}
+     {PC2 p353 vdda pcx c_out} {DA2 p353 vdda vdda vdda}}
   }
   B up down {
-    {{KPB p101 pbx b_out vcp} {KB p101 bk n2 vcp} {KPC p101 pcx c_out vcp}
-     {KPCC p101 pccx nc vcp} {KPS p101 psx sd vcp} {KPO1 p101 pox iout vcp}
+    {{KPB p101 pbx b_out vct} {KB p101 bk n2 vct} {KPC p101 pcx c_out vct}
+     {KPCC p101 pccx nc vct} {KPS p101 psx sd vcp} {KPO1 p101 pox iout vcp}
      {KPO2 p101 pox iout vcp}}
   }
   F1 up up {
@@ -67,7 +67,7 @@ set rail(C1) vss
 set rail(C2) vss
 set rail(D) vss
 set rail(E) vdda
-set ports {vdda vss pd pd_b n2 b_out c_out sum iout vcn vcp}
+set ports {vdda vss pd pd_b n2 b_out c_out sum iout vcn vcp vct}
 
 # drawing helpers
 proc rect {layer x1 y1 x2 y2} {
