@@ -34,9 +34,9 @@ PARAMS = ("vgs", "vds", "vdsat", "id")
 CELL_DEVICES = """ME SE M1 PX1 PX2 PA1 PA2 PI1 PI2 PB1 PB2 M3 M2 M4 P41 P42 P4C1 P4C2 P4D MLD MLB MLS
                   MQ PBF MRF MRS MKB MKS PXO PIO KP KN MO1 MO2""".split()
 REPLICA_DEVICES = """M1R M2R M3R M4R MOR1 MOR2 MLSR MLBR MLDR MQR MRFR MRSR MPAR1 MPAR2 PIR1 PIR2 PBR1
-                     PBR2 PIOR MPARH P4R1 P4R2 P4CR1 P4CR2 P4DR MPBF MPT MPT2""".split()
+                     PBR2 PIOR MPARH P4R1 P4R2 P4CR1 P4CR2 P4DR MPBF MPT MPT2 KT2""".split()
 BIAS_DEVICES = """MZ MZA SZA MZB SZB MZC SZC MZR SZR MR SR MPD MPNR MNR MPCN MNCN1 MNCN2 MRP SRP
-                  MPCP""".split()
+                  MPCP MPTC NTD NTC PCT""".split()
 SOURCE_DEVICES = [("replica_bias", "MPT1"), ("replica_bias", "KT1"), ("sum_mirror", "PBC"),
                   ("sum_mirror", "KB"), ("replica_bias", "MPIS"), ("replica_bias", "KIS"),
                   ("sum_mirror", "NN2A"), ("sum_mirror", "NN2B"), ("sum_mirror", "KC"),
@@ -59,7 +59,7 @@ CELLS = {
 }
 CELL_NODES = "r q a b d2 g p4 ex oh ol kb yr".split()
 REPLICA_NODES = "rr qr ar br d2r gr p4r outr".split()
-TOP_NODES = ["vdda", "xdut.n1", "xdut.n2", "xdut.vcn", "xdut.vcp", "xdut.vbn", "xdut.vbp",
+TOP_NODES = ["vdda", "xdut.n1", "xdut.n2", "xdut.vcn", "xdut.vcp", "xdut.vct", "xdut.vbn", "xdut.vbp",
              "xdut.xcore.b_out", "xdut.xcore.c_out"]
 STATES = ["xdut.n1", "xdut.n2"]
 
@@ -74,9 +74,9 @@ CELL_STACKS = [
 ]
 SOURCE_STACKS = [
     ("n1 under I_T (MPT1, KT1)", "xdut.n1", "n1 + V_dsat(KT1) + V_dsat(MPT1) <= VDDA"),
-    ("n1 under I_T, as biased by vcp", "xdut.n1", "n1 + V_dsat(KT1) + V_SD(MPT1) <= VDDA"),
+    ("n1 under I_T, as biased by vct", "xdut.n1", "n1 + V_dsat(KT1) + V_SD(MPT1) <= VDDA"),
     ("n2 under GM_b's copy (PBC, KB)", "xdut.n2", "n2 + V_dsat(KB) + V_dsat(PBC) <= VDDA"),
-    ("n2 under GM_b's copy, as biased by vcp", "xdut.n2", "n2 + V_dsat(KB) + V_SD(PBC) <= VDDA"),
+    ("n2 under GM_b's copy, as biased by vct", "xdut.n2", "n2 + V_dsat(KB) + V_SD(PBC) <= VDDA"),
     ("n2 under I_S (MPIS, KIS)", "xdut.n2", "n2 + V_dsat(KIS) + V_dsat(MPIS) <= VDDA"),
     ("n2 under I_S, as biased by vcp", "xdut.n2", "n2 + V_dsat(KIS) + V_SD(MPIS) <= VDDA"),
     ("n2 over GM_c's copy (NN2A, KC)", "xdut.n2", "V_dsat(NN2A) + V_dsat(KC) <= n2"),

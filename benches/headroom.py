@@ -43,7 +43,7 @@ foreach d m1r m2r m3r m4r mor1 mor2 mlbr mqr mrfr mrsr
     set hdev = "replica $d"
   end
 end
-foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2 kt1 kis
+foreach d mpar1 mpar2 pir1 pir2 pbr1 pbr2 pior mparh p4r1 p4r2 p4cr1 p4cr2 kt1 kt2 kis
   let h = abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if h < hmin
     let hmin = h

@@ -204,6 +204,147 @@ Search in the second state
    the tone at −177.2°. The cells' fix (see "No operating point at slow_cold") removed
    that state.
 
+The cell's voltage budget
+-------------------------
+
+We wrote the budget of every branch before changing the cell, from ``make budget`` on the
+landed circuit (commit 2befd4a, schematics). The bench reaches the two points by
+continuation in I0 and prints each branch as a stack of V_GS and V_dsat against VDDA, at
+the operating point and at the state's extremes for a 4 µA-peak tone at that point's f0.
+The table gives the spare of each stack (the limit minus the sum, so a negative figure is
+what the stack misses), first at ss, 85 °C, 1.7 V with I0 at the top (12.8 µA, f0 120.4
+kHz) and then at ff, −40 °C, 1.9 V with I0 at the bottom (0.889 µA, f0 68.2 kHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 12
+
+   * - Stack (GM_a; GM_b and GM_c read the same within 15 mV)
+     - top, op
+     - top, tone
+     - bottom, op
+     - bottom, tone
+   * - state on q under PA: q + V_GS(M2) + V_dsat(PA)
+     - 337 mV
+     - 241 mV
+     - 668 mV
+     - 455 mV
+   * - M3 on q under PB: q + V_GS(M3) + V_dsat(PB)
+     - 249 mV
+     - 216 mV
+     - 905 mV
+     - 833 mV
+   * - M4 on r under P41: r + V_dsat(M4) + V_SG(P41)
+     - 432 mV
+     - 394 mV
+     - 1029 mV
+     - 939 mV
+   * - MQ under q: V_dsat(MQ) ≤ q
+     - −68 mV
+     - −222 mV
+     - 155 mV
+     - 93 mV
+   * - n1 under I_T, V_dsat only: n1 + V_dsat(KT1) + V_dsat(MPT1)
+     - 157 mV
+     - 85 mV
+     - 678 mV
+     - 575 mV
+   * - n1 under I_T as biased by vcp
+     - −44 mV
+     - −99 mV
+     - 388 mV
+     - 286 mV
+   * - n2 under GM_b's copy, V_dsat only: n2 + V_dsat(KB) + V_dsat(PBC)
+     - 81 mV
+     - −14 mV
+     - 641 mV
+     - 492 mV
+   * - n2 under GM_b's copy as biased by vcp
+     - −41 mV
+     - −108 mV
+     - 390 mV
+     - 246 mV
+   * - n2 under I_S as biased by vcp
+     - −55 mV
+     - −116 mV
+     - 391 mV
+     - 247 mV
+
+The state sits one V_GS(M2) above q: 1.089 V at the top, where q reads 43 mV and falls to
+11 mV at the tone's trough. The diode stacks of M3 and M4 keep 216 mV and 394 mV even in
+the tone, so they do not bind. Two things do. The q floor misses by 68 mV at the operating
+point, and the cascodes into n1 and n2 miss by 41 to 55 mV because the single line vcp
+gives their mirror units 0.24 to 0.41 V of V_SD where 0.13 to 0.30 V would do. With ideal
+cascode lines the ceiling over n2 still leaves only 81 mV at the operating point, and
+−14 mV at the tone's peak. At the top the state's window is therefore
+
+    V_dsat(MQ) + V_GS(M2) + state swing + V_dsat(KB) + V_dsat(PBC) ≈ 0.11 + 1.09 + 0.17 + 0.19 + 0.21 V
+
+against 1.7 V, which leaves nothing for margin. At the bottom every stack keeps at least
+59 mV, except the r sink MRS (47 mV at the operating point, 26 mV in the tone).
+
+The range relies on thin frequency margins at both ends. At the bottom the declared
+0.889 µA crosses at 67.9 kHz at fast_hot, −40 °C (``runs/i0_range.txt``), 3.0% under the
+70 kHz row. At the top an exact square law from the 75.0 kHz that slow_cold, 85 °C gives at
+the nominal 4.157 µA would need 14.5 µA for 140 kHz, and the span of 16 allows 14.2 µA, so
+even a perfect law ends 1.5% short. The transistors do worse, because at 85 °C the
+crossing follows I0 to the power 0.42 (see "Tuning range at high I0").
+
+Unequal density in M2 and M4
+   The first change aimed at the gap between the state and q. M2 became three units at
+   half of Iz (P4C one unit), and MO one unit, so that Vov(M2)/Vov(M4) = 1/√6 and
+   sqrt(Ix) + sqrt(I0) = (1 + 1/√6) sqrt(Iz/β), which makes MO's one unit exact to 0.9%.
+   In the replica M2R, P4CR and MOR followed. At slow_cold, 85 °C q rose from 43 to
+   236 mV at the top, but M4 then runs at about 0.85 V of overdrive, where mobility
+   degradation bends its law, and the crossing fell from 120.3 to 83.4 kHz at 12.8 µA (36.2
+   against 40.0 kHz at the bottom). THD at fast_hot read −36.9 dB against −40.0 dB. The
+   change was taken out. A density ratio that keeps M4 near the loop's own overdrive
+   would need a fractional count of MO units.
+
+One cascode line for two kinds of current
+   KT1, KB, KPB, KPC and KPCC carry currents that follow I_T, while KIS, KPS and KPO carry
+   fixed currents, and all of them hung on vcp, an lvt diode on a fixed 2.5 µA. No level of
+   vcp suited both: the turn-round cascodes left saturation at 85 °C (−84 mV at fast_hot),
+   and KT1, KB and KIS at slow_cold, 85 °C. The I0-following cascodes now hang on a line
+   of their own, vct, an lvt diode (W=0.42 L=2) on a quarter of I_T copied from the
+   replica's output (MPTC, NTD, NTC, PCT), with its own decoupling and power-down pull-up.
+   The vcp diode MPCP went from W=0.42 to W=1.5, which gives the fixed-current mirror
+   units about 0.1 V less V_SD. The output mirror's cascodes KPS and KPO had been in triode
+   at 85 °C, and with them saturated THD at fast_hot went from −40.0 to −41.9 dB on the
+   schematics. The crossing at the top of the range at slow_cold, 85 °C did not move
+   (120.5 kHz), because the q floor still binds.
+
+r sink at its edge
+   MRS (W=40 L=2) held node r at 0.166 V with 35 to 45 mV of V_DS − V_dsat at every
+   corner's nominal I0. At L=1 it keeps 59 to 67 mV, and the loop bench still reads at least
+   88° on the r loop at slow_cold.
+
+q sink at its edge
+   At slow_cold, 85 °C and the nominal I0 (8.0 µA), q sits at about 0.12 V and MQ (W=40
+   L=1) kept 27 mV. MQ is now W=160 L=0.5 (drawn as eight W=20 parts) and MQR W=40 L=0.5.
+   At W=200 the q loop's margin fell to 36° at fast_hot, 85 °C, because the follower MLS
+   drives the larger gate on Iz/8. Its bias P4D went from a quarter to half a P4 unit, so
+   Iz/4 (P4DR likewise), and the least margin is back at 55.9°.
+
+KP squeezed at 85 °C
+   The cell's output cascode KP sits between oh (kb plus its V_SG) and the turn-round diode
+   at its drain, and at fast_hot, 85 °C it read −3 mV. A wider kb diode (W=1.5) gave it
+   room but took it from PXO, whose drain then moves with the signal, and THD at fast_hot
+   fell to −36.9 dB. A wider KP lowers oh and made it worse (−18 mV). The turn-round units
+   of sum_mirror went from L=2 to L=3, which puts b_out and c_out about 70 mV lower, and KP
+   keeps 67 mV. Ripple moved by less than 0.07 dB.
+
+Sum cascode at slow_cold
+   KS (gate vcn) kept −4 mV at slow_cold, −40 °C with sd at the PS diode's level. The
+   upper diode of the vcn stack, MNCN2, went from W=1 to W=3, which lowers vcn and the sum
+   port, and KS keeps 55 mV.
+
+Wider I0 units
+   As the third change aimed at the top, PI, PB and PIO went from L=4 to L=2, on top of the
+   split lines and the wider q sink. M3's stack never bound (216 mV in the tone), and the
+   operating point at slow_cold, 85 °C then failed from 12 µA on, so the change was taken
+   out.
+
 The wake-up
 -----------
 

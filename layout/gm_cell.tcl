@@ -189,8 +189,8 @@ set cursor(p) 1.5
 # nfet row
 # ME sits beside its exact copy M1; the loop units M4, M2, M3 and the output
 # pair follow in one group.
-mos n CY1 nfet_01v8_lvt 18 20 vss yr vss
-mos n CY2 nfet_01v8_lvt 18 20 vss yr vss
+mos n CY1 nfet_01v8_lvt 9 20 vss yr vss
+mos n CY2 nfet_01v8_lvt 9 20 vss yr vss
 mos_parts 4 n MRS nfet_01v8 40 1 r yr vss
 mos n MRF nfet_01v8 8 4 yr vbn r
 mos n MKS nfet_01v8 8 4 kb vbn r

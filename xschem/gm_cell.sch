@@ -177,17 +177,17 @@ C {devices/lab_pin.sym} 1980 100 0 0 {name=l74 lab=yr}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l76 lab=vss}
 T {sinks up to 40 uA; L=1 keeps 50 mV of headroom with r near 0.17 V} 2040 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=CY1 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=CY1 W=9 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l78 lab=yr}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=CY2 W=18 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=CY2 W=9 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 270 0 1 {name=l77b lab=vss}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l78b lab=yr}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l79b lab=vss}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l80b lab=vss}
-T {dominant pole of the r loop, about 6 pF} 2040 310 0 0 0.2 0.2 {}
+T {dominant pole of the r loop, about 3 pF: with 6 pF node r carried 2.5 mV of the\nsignal at 50 kHz and the cell's HD2 rose 20 dB a decade} 2040 310 0 0 0.2 0.2 {}
 T {output, 2 Iz - (Ix + I0)/2} 2400 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -280 0 0 {name=PXO W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -310 0 1 {name=l81 lab=vdda}
