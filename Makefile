@@ -14,7 +14,7 @@ include mk/wake_seq.mk
 include mk/layout.mk
 include mk/wake_seq_flow.mk
 
-.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom crossings record datasheet-plots
+.PHONY: all netlists characterise test signoff pytest pending i0-range spread300 headroom crossings thd-budget record datasheet-plots
 
 all: netlists wake_seq layout characterise
 
@@ -70,6 +70,11 @@ crossings: netlists wake_seq layout
 	echo '# make crossings: signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives' > runs/crossings.txt
 	signoff sim runs/crossings.toml cell copy trim wake --corner ss_cold_low_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives \
 	  --out build/crossings -j $(JOBS) | tee -a runs/crossings.txt
+
+# second harmonic of each path referred to the output, at each corner, outside CI
+thd-budget: netlists wake_seq layout
+	mkdir -p runs
+	$(PYTHON) scripts/thd_budget.py
 
 # the whole sign-off of every configuration, with each table kept in runs/ for the docs
 record: netlists wake_seq layout

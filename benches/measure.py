@@ -154,6 +154,18 @@ def phase_gain(t, x_in, x_out, freq, periods):
     return wrap_phase(phase_out - phase_in), 20 * np.log10(amplitude_out / amplitude_in)
 
 
+def harmonic_phasors(t, x, freq, periods, count=2):
+    """Complex amplitudes of harmonics 1 to count, referred to cos(2 pi k freq t).
+
+    Taken from the last whole periods of the record like tone(), so that
+    x = sum of |a_k| cos(2 pi k freq t + angle(a_k)) plus the mean.
+    """
+    if not _whole(count):
+        raise MeasureError(f"count must be a whole number of at least 1, got {count}")
+    grid, samples = _last_periods(t, x, freq, periods, max(POINTS_PER_PERIOD, 4 * int(count)))
+    return [complex(_bin(grid, samples, order * freq)) for order in range(1, int(count) + 1)]
+
+
 def thd(t, x, freq, periods, harmonics=5):
     """THD in dB: power of harmonics 2 to harmonics over the fundamental."""
     if harmonics < 2:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""READY, output settling and the tone after PD falls, from the wake-up bench."""
+"""READY, output settling, the tone and its THD after PD falls, from the wake-up bench."""
 
 import argparse
 
@@ -35,6 +35,7 @@ def figures(tone_hz, periods):
 
     # tone over the fit window
     phase, gain = measure.phase_gain(t, iin, iout, tone_hz, periods)
+    tone_thd = measure.thd(t, iout, tone_hz, periods, HARMONICS)
 
     # output excursion
     floor, peak = measure.extremes(t, iout, pd_fall)
@@ -57,6 +58,7 @@ def figures(tone_hz, periods):
         "order_us": ready_us - settle_us,
         "phase_deg": phase,
         "gain_db": gain,
+        "tone_thd_db": tone_thd,
         "peak_ua": peak * 1e6,
         "floor_ua": floor * 1e6,
         "settle_mean_us": (settled_mean - pd_fall) * 1e6,

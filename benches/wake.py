@@ -3,8 +3,8 @@
 
 One run gives every wake-up figure. The analog level's I0 search runs first in
 a deck of its own; the whole macro then wakes from PD falling with that I0, and
-post_wake.py reads READY, the settle time on the whole waveform, the tone's phase
-and gain over the last periods, and the output's peak and floor from PD falling.
+post_wake.py reads READY, the settle time on the whole waveform, the tone's phase,
+gain and THD over the last periods, and the output's peak and floor from PD falling.
 """
 
 import sys

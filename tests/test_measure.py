@@ -257,6 +257,27 @@ def test_phase_gain_no_input():
         measure.phase_gain(t, np.zeros_like(t), np.sin(2 * np.pi * 100e3 * t), 100e3, 5)
 
 
+# harmonic_phasors
+
+def test_harmonic_phasors():
+    t = jittered(100e-6, 0.02e-6)
+    w = 2 * np.pi * 50e3
+    x = 1.0 + 2.0 * np.cos(w * t + 0.3) - 0.5 * np.cos(2 * w * t - 1.0) + 0.2 * np.sin(3 * w * t)
+    first, second = measure.harmonic_phasors(t, x, 50e3, 4)
+    assert first == pytest.approx(2.0 * np.exp(0.3j), abs=2e-4)
+    assert second == pytest.approx(0.5 * np.exp(1j * (np.pi - 1.0)), abs=2e-4)
+    assert measure.harmonic_phasors(t, x, 50e3, 4, 3)[2] == pytest.approx(-0.2j, abs=2e-4)
+
+
+def test_harmonic_phasors_failures():
+    t = jittered(100e-6, 0.02e-6)
+    x = np.cos(2 * np.pi * 50e3 * t)
+    with pytest.raises(MeasureError, match="count"):
+        measure.harmonic_phasors(t, x, 50e3, 4, 1.5)
+    with pytest.raises(MeasureError, match="periods"):
+        measure.harmonic_phasors(t, x, 50e3, 6)
+
+
 # thd
 
 def test_thd_two_percent():
@@ -577,7 +598,7 @@ def test_post_thd_ngspice(simulated):
 
 
 WAKE_FIGURES = ["ready_us", "settle_us", "fit_residual_pct", "order_us", "phase_deg", "gain_db",
-                "peak_ua", "floor_ua", "settle_mean_us"]
+                "tone_thd_db", "peak_ua", "floor_ua", "settle_mean_us"]
 
 
 def test_post_wake_ngspice(simulated):
@@ -590,6 +611,7 @@ def test_post_wake_ngspice(simulated):
     assert values["order_us"] == pytest.approx(12.0 - settle, abs=0.006)
     assert values["phase_deg"] == pytest.approx(-150.0, abs=0.01)
     assert values["gain_db"] == pytest.approx(20 * np.log10(3), abs=0.001)
+    assert values["tone_thd_db"] == pytest.approx(20 * np.log10(0.4 / 3), abs=0.01)
 
     # The floor is at PD falling, where the RC has risen by (5 ns)^2 / (2 * 10 ns * 3 us).
     theta = np.linspace(0, 2 * np.pi, 100001)
@@ -640,6 +662,31 @@ def test_post_wake_synthetic(tmp_path):
 
     # The mean over one 10 us period scales the step by (tau/T)(exp(T/tau) - 1).
     assert values["settle_mean_us"] == pytest.approx(2 * np.log(10 / 0.15 * 0.2 * (np.exp(5) - 1)), abs=0.01)
+
+
+@pytest.mark.parametrize("second, third", [(0.06e-6, 0.03e-6), (0.03e-6, 0.06e-6), (-0.06e-6, 0.0)])
+def test_post_wake_tone_thd(tmp_path, second, third):
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
+    w = 2 * np.pi * TONE_HZ * t
+    iout = iout + second * np.sin(2 * w + 0.3) + third * np.cos(3 * w)
+    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iin, iout)
+    values = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    expected = 10 * np.log10((second ** 2 + third ** 2) / 3e-6 ** 2)
+    assert values["tone_thd_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_post_wake_tone_thd_over_fit_periods(tmp_path):
+    t = wake_times()
+    pd, ready, iin, iout = wake_record(t)
+
+    # a large second harmonic that ends half a period before the fit window is not counted
+    w = 2 * np.pi * TONE_HZ * t
+    late = t > t[-1] - 3.5 / TONE_HZ
+    iout = iout + np.where(late, 0.03e-6, 0.6e-6) * np.sin(2 * w)
+    write_wrdata(tmp_path / "wake.txt", t, pd, ready, iin, iout)
+    values = figures(run_post("post_wake.py", tmp_path, *WAKE))
+    assert values["tone_thd_db"] == pytest.approx(20 * np.log10(0.01), abs=0.1)
 
 
 def test_post_wake_periods(tmp_path):
