@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import budget  # noqa: E402
+import thd_paths  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CONFIG = "runs/thd_budget.toml"
@@ -68,7 +68,7 @@ def own_hd2(paths, run, port, tone):
 def corner_text(corner, refer, paths):
     lines = [f"## {corner}, I0 = {refer['i0_ua']:.4f} uA", ""]
     for tone, label in (("50e3", "50 kHz"), ("100e3", "100 kHz")):
-        rows, whole, fundamental = budget.budget(refer, paths, tone)
+        rows, whole, fundamental = thd_paths.budget(refer, paths, tone)
         total = sum(value for _, _, value in rows)
         lines += [f"{label} tone, 4 uA peak: output fundamental {fundamental * 1e6:.3f} uA, "
                   f"thd bench reading {refer[f'tone_{tone}_thd_db']:.2f} dB", "",
@@ -76,7 +76,7 @@ def corner_text(corner, refer, paths):
                   "|---|---|---|---|---|"]
         for path, node, value in rows + [("sum of the rows", "", total), ("whole filter", "", whole)]:
             lines.append(f"| {path} | {node} | {abs(value) * 1e9:.2f} | "
-                         f"{np.degrees(np.angle(value)):.1f} | {budget.dbc(value, fundamental):.1f} |")
+                         f"{np.degrees(np.angle(value)):.1f} | {thd_paths.dbc(value, fundamental):.1f} |")
         lines.append("")
     lines += ["Own HD2 of each path (dBc of its own fundamental), cells at 0.1 V peak, clean currents "
               "at 1 uA peak, the input at 4 uA peak", "",

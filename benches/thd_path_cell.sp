@@ -1,6 +1,6 @@
-* budget_cell: each cell alone, its input 0.1 V peak about the held state at 5, 50 and 100 kHz
+* thd_path_cell: each cell alone, its input 0.1 V peak about the held state at 5, 50 and 100 kHz
 .param freq=50k amp_iin=0 amp_a=0 amp_b=0 amp_c=0 amp_ib=0 amp_ic=0 amp_is=0
-.include budget_fixture.inc
+.include thd_path_fixture.inc
 
 .control
 set num_threads=1

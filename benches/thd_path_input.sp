@@ -1,6 +1,6 @@
-* budget_input: the pick-off tone, 4 uA peak at 5, 50 and 100 kHz, through the input mirror with the cells held
+* thd_path_input: the pick-off tone, 4 uA peak at 5, 50 and 100 kHz, through the input mirror with the cells held
 .param freq=50k amp_iin=4u amp_a=0 amp_b=0 amp_c=0 amp_ib=0 amp_ic=0 amp_is=0
-.include budget_fixture.inc
+.include thd_path_fixture.inc
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Vin_sum sum in_sum 0
 
 * replica bias
 Ii0 0 i0 {i0_set}
-Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c bias_n1 bias_sum bias_n2 vpre vbn vbp vcn vcp replica_bias
+Xbias vdda 0 pd pd_b pre_b i0 iin io_a io_b io_c bias_n1 bias_sum bias_n2 vpre vbn vbp vcn vcp vct replica_bias
 Vbias_n1 n1 bias_n1 0
 Vbias_n2 n2 bias_n2 0
 Vbias_sum sum bias_sum 0
@@ -51,7 +51,7 @@ Vb b_out b_cell 0
 Vc c_out c_cell 0
 
 * summing mirrors
-Xsum vdda 0 pd pd_b sum_n2 b_out c_out sum iout vcn vcp sum_mirror
+Xsum vdda 0 pd pd_b sum_n2 b_out c_out sum iout vcn vcp vct sum_mirror
 Vsum_n2 n2 sum_n2 0
 
 * clean currents

@@ -1,4 +1,4 @@
-* budget_refer: transfers that refer each path's harmonic to the output, and the whole filter's own tones
+* thd_path_refer: transfers that refer each path's harmonic to the output, and the whole filter's own tones
 .include ../spice/caiman_analog.spice
 .include i0_range.inc
 
