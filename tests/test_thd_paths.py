@@ -32,7 +32,7 @@ def tone_record(freq, drive, phase, gain, gain_deg, second, second_deg, stop_per
     return t, x, y
 
 
-# post_budget
+# post_thd_paths
 
 @pytest.mark.parametrize("gain, gain_deg, expected_deg", [(10e-6, 20, 20), (-10e-6, 20, -160)])
 def test_run_figures_cell(tmp_path, monkeypatch, gain, gain_deg, expected_deg):
@@ -104,7 +104,7 @@ def test_ac_figures(tmp_path, monkeypatch):
         post_thd_paths.ac_figures()
 
 
-def test_post_budget_command_fails_on_a_missing_run(tmp_path):
+def test_post_thd_paths_command_fails_on_a_missing_run(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_thd_paths.py"), "mirror"],
                             cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
                             capture_output=True, text=True)
