@@ -116,8 +116,8 @@ crossings sit at the edge of the limit.
 | `spice/` | hand-written levels: `core`, `caiman_analog`, `caiman_phase` |
 | `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices |
 | `rtl/` | `wake_seq` and its clock gate in SystemVerilog |
-| `benches/` | ngspice decks and their post scripts, the bench clock, the wake, start-up, loop, states and model benches, the sequencer's testbench |
-| `scripts/` | sequencer synthesis and netlist writer, schematic writer, I0 range, layout pictures |
+| `benches/` | ngspice decks and their post scripts, the bench clock, the command benches (tune, range, headroom, states, loop, wake, start-up, model, voltage budget), the THD path benches, the sequencer's testbench |
+| `scripts/` | sequencer synthesis and netlist writer, I0 range, range sweep reader, THD budget runner, datasheet plots, layout pictures |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `runs/` | records of runs kept out of CI, each headed by its command |
 | `model/` | the Python state-space model of the section, its fits and its readers of ngspice output |
@@ -163,7 +163,10 @@ means that everything that failed is on `signoff/pending`.
 | `make layout` | draws `gm_cell` and `sum_mirror` into `build/layout/` (`make layout-png` writes their pictures) |
 | `make i0-range` | sets the declared I0 range from simulated crossings, into `runs/i0_range.txt` (not part of CI) |
 | `make spread300` | the fixed bench with 300 mismatch samples, into `runs/` |
-| `make headroom` | the least V_DS − V_dsat and its device at both ends of the range, every corner and both temperatures, into `runs/headroom.txt` |
+| `make headroom` | the least V_DS − V_dsat and its device at each corner's own 100 kHz I0 and at both ends of the range, every corner and both temperatures, into `runs/headroom.txt` |
+| `make budget` | the voltage budget of every branch of the cells, the replica and the sources into n1 and n2, at ss, 85 °C, 1.7 V with I0 at the top and ff, −40 °C, 1.9 V at the bottom, into `runs/voltage_budget.txt` |
+| `make range-sweep` | the crossing and the ripple at 12 points across the declared range, every corner and both temperatures, into `runs/range_sweep.txt` |
+| `make thd-budget` | the second harmonic that each path makes, referred to the output, at every corner, into `runs/thd_budget.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into `runs/crossings.txt` |
 | `make record` | `signoff run` on every configuration, with each table kept in `runs/signoff_NAME.md` |
 | `make logic` | the sequencer's testbench in Icarus on the RTL (its defaults, 4 and 22 cycles, and 1 and 2, 3 and 5) and the gate-level netlist |
