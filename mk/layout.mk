@@ -3,7 +3,7 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-DRAWN := gm_cell sum_mirror
+DRAWN := gm_cell sum_mirror core
 LAYOUT := build/layout
 
 .PHONY: layout layout-png
@@ -19,6 +19,9 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	rm -f $(LAYOUT)/$*/*.mag $@
 	cd $(LAYOUT)/$* && LAYOUT_OUT=. $(MAGIC) ../../../$< > magic.log 2>&1
 	cp $(LAYOUT)/$*/$*.gds $@
+
+# core places the two leaves from their GDS
+$(LAYOUT)/core.gds: $(LAYOUT)/gm_cell.gds $(LAYOUT)/sum_mirror.gds
 
 layout-png: layout scripts/layout_png.py
 	for cell in $(DRAWN); do \

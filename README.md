@@ -96,8 +96,10 @@ in `signoff/pending`.
 The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
 in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −46.1 dB at typical and
 −43.8 dB at fast_hot for 0.1 V peak against −40 dB. `sum_mirror` (6,110 µm²) holds its GM_c
-copy ratio within +0.19% to +0.24% against ±0.8%. Four planted faults are [[fault]] entries and are
-caught: a drain of `sum_mirror` on the wrong net (LVS), the power-down short of the replica
+copy ratio within +0.19% to +0.24% against ±0.8%. The drawn `core` (126,619 µm²) passes DRC
+in both decks and matches `spice/core.spice` in LVS. Five planted faults are [[fault]] entries and are
+caught: a drain of `sum_mirror` on the wrong net (LVS), a MIM unit of C1 drawn on C2's net in
+the core (LVS), the power-down short of the replica
 filter (power-down current), a unit of the input's copy to the sum with its gate on the
 wrong net, which moves the model's fitted gain a from 0.50 to 0.25 and fails the ripple, and a sequencer counter that
 releases READY one cycle early (the sequencer bench).
@@ -114,7 +116,7 @@ crossings sit at the edge of the limit.
 |---|---|
 | `xschem/` | leaf cells: `gm_cell`, `input_mirror`, `sum_mirror`, `replica_bias`, `precharge` |
 | `spice/` | hand-written levels: `core`, `caiman_analog`, `caiman_phase` |
-| `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices |
+| `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices, and `core` from those two and the kit's MIM and resistor generators |
 | `rtl/` | `wake_seq` and its clock gate in SystemVerilog |
 | `benches/` | ngspice decks and their post scripts, the bench clock, the command benches (tune, range, headroom, states, loop, wake, start-up, model, voltage budget), the THD path benches, the sequencer's testbench |
 | `scripts/` | sequencer synthesis and netlist writer, I0 range, range sweep reader, THD budget runner, datasheet plots, layout pictures |
@@ -139,14 +141,32 @@ mirror pair is interleaved A B B A, and a p-tap ring with a tap column in every 
 nfet row keeps every diffusion within the latch-up distance. `sum_mirror` puts GM_c's
 reference, its node-2 copy and its four sum copies in one common-centroid array of halves.
 
+`core` stacks the three `gm_cell`s in one column in the same orientation, `Xgm_a` at the
+bottom, with `sum_mirror` at their lower left and the integrating capacitors at their
+right. Every track of `gm_cell` runs the full width of the cell, so the channel at the
+left ends carries the shared bias and power-down nets, the supplies and the outputs into
+`sum_mirror`, and the channel at the right ends carries n1, n2 and vss to the capacitors.
+In the left channel each net has its own vertical metal2 line, which the cells' metal3
+track ends and the straps of `sum_mirror` reach through via2, and every port leaves on
+its line at the bottom edge (n1 on its metal4 collector). The 20 MIM units of C1 and C2
+(30 × 30 µm) form a 4 × 5 array inside a ring of 22 shorted dummies, with the six units
+of C2 placed about the centre of the array. Their top plates reach one metal4 collector
+for each of c1, n1, c2 and n2 through metal5 rows over the array, and their bottom plates
+form one metal3 sheet on vss. The lead resistors R1 and R2 stand between the cells and
+the collectors.
+
 Each drawn cell has its own configuration of kind analog (`signoff/gm_cell.toml`,
 `signoff/sum_mirror.toml`), which runs DRC in the kit's KLayout deck and in Magic, LVS
-against the xschem netlist, and one row on the extracted cell. `signoff/caiman_phase.toml`
+against the xschem netlist, and one row on the extracted cell. `signoff/core.toml` judges
+the drawn core against `spice/core.spice` in the same way. `signoff/caiman_phase.toml`
 simulates both extractions (capacitance only) inside the whole circuit in every row. The
 wire-load estimates have left both cells' schematics, and the estimates between the cells
-stay in `spice/core.spice`, because the core's placement is not drawn.
+stay in `spice/caiman_analog.spice`, because the whole circuit still simulates the core
+from its schematic.
 
 ![gm_cell](doc/gm_cell_layout.png)
+
+![core](doc/core_layout.png)
 
 ## Building and testing
 
@@ -158,9 +178,9 @@ means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, synthesises the sequencer and writes its SPICE netlist, draws the two cells, then runs the typical-corner characterisation (crossing, I0, ripple, depth ratios) |
+| `make` | netlists the schematics, synthesises the sequencer and writes its SPICE netlist, draws the two cells and the core, then runs the typical-corner characterisation (crossing, I0, ripple, depth ratios) |
 | `make test` | the test command: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints the pending list |
-| `make layout` | draws `gm_cell` and `sum_mirror` into `build/layout/` (`make layout-png` writes their pictures) |
+| `make layout` | draws `gm_cell`, `sum_mirror` and `core` into `build/layout/` (`make layout-png` writes their pictures) |
 | `make i0-range` | sets the declared I0 range from simulated crossings, into `runs/i0_range.txt` (not part of CI) |
 | `make spread300` | the fixed bench with 300 mismatch samples, into `runs/` |
 | `make headroom` | the least V_DS − V_dsat and its device at each corner's own 100 kHz I0 and at both ends of the range, every corner and both temperatures, into `runs/headroom.txt` |
