@@ -56,10 +56,9 @@ Rows with a temperature range are also run at −40 °C and 85 °C at every corn
 Performance
 -----------
 
-Run: the clean-clone CI run of commit f8c17d9 (``signoff run`` of
+Run: the clean-clone CI run of commit bea5f65 (``signoff run`` of
 ``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
-from the same run. Worst is the
-worst corner against the limit.
+from the same run. Worst is the worst corner against the limit.
 
 .. list-table::
    :header-rows: 1
@@ -73,37 +72,37 @@ worst corner against the limit.
    * - −180° crossing after the I0 search
      - 99.5 to 100.5 kHz
      - 99.99 kHz
-     - 99.987 kHz (slow_cold, 85 °C)
+     - 99.988 kHz (slow_cold, 85 °C)
      - transistors
      - met
    * - Tone phase at 100 kHz
      - −183° to −177°
-     - −180.03°
-     - −180.03° (typical)
+     - −180.07°
+     - −180.08° (fast_hot)
      - transistors
      - met
    * - Tone gain at 100 kHz
      - ±0.5 dB
-     - +0.29 dB
+     - −0.35 dB
      -
      - transistors
      - met
    * - Group delay at the crossing, nominal I0 (ideal 4Q/ω0 = 4.46 µs)
      - none
      - 4.37 µs
-     - 3.87 µs to 4.53 µs (crossings of 110.7 and 96.8 kHz)
+     - 3.90 µs to 4.50 µs (crossings of 109.8 and 96.3 kHz)
      - model
      -
    * - Crossing at the lowest I0
      - ≤ 70 kHz
-     - 59.6 kHz (−40 °C)
-     - 67.5 kHz (fast_hot, −40 °C)
+     - 58.9 kHz (−40 °C)
+     - 66.85 kHz (fast_hot, −40 °C)
      - transistors
      - met
    * - Crossing at the highest I0
      - ≥ 140 kHz
-     - 163.7 kHz (27 °C)
-     - no crossing at 85 °C (typical, slow_cold)
+     - 209.6 kHz (−40 °C), 137.9 kHz (85 °C)
+     - 120.0 kHz (slow_cold, 85 °C)
      - transistors
      - **not met**
    * - Declared I0 span
@@ -114,50 +113,62 @@ worst corner against the limit.
      - met
    * - Magnitude ripple, 1 kHz to 1 MHz
      - ≤ 1.5 dB
-     - 0.61 dB
-     - 1.49 dB (fast_hot)
+     - 0.29 dB
+     - 1.09 dB (slow_cold)
      - transistors
      - met
    * - THD, 4 µA peak at 50 kHz
      - ≤ −40 dB
-     - −40.9 dB
-     - −39.2 dB (fast_hot)
+     - −44.0 dB
+     - −42.3 dB (fast_hot)
      - transistors
-     - **not met**
+     - met
+   * - THD, 4 µA peak at 100 kHz, in the wake-up run
+     - none (goal −40 dB)
+     - −37.5 dB
+     - −35.4 dB (fast_hot)
+     - transistors
+     - recorded
    * - Crossing spread, σ/mean of 30 samples
      - ≤ 0.01333
-     - 0.0118
+     - 0.0116
      -
      - transistors
      - met
    * - Output offset σ (stretch)
      - ≤ 50 nA
-     - 1.28 µA
+     - 1.29 µA
      -
      - transistors
      - not met
+   * - Output DC against the 10 µA input bias
+     - none
+     - +1.16 %
+     - −1.39 % to +3.56 % (every corner, −40 °C to 85 °C)
+     - transistors
+     -
    * - Output noise, 1 kHz to 1 MHz
      - none
-     - 70.5 nA rms
-     - 72.5 nA rms (fast_hot)
+     - 63.1 nA rms
+     - 65.7 nA rms (fast_hot)
      - transistors (.noise)
      - estimate
    * - Dynamic range (stretch)
      - ≥ 50 dB
-     - 38.1 dB
-     - 37.9 dB (fast_hot)
+     - 39.05 dB
+     - 38.7 dB (fast_hot)
      - model and .noise
      - estimate, not met
    * - Model against transistors, crossing
      - ≤ 3 %
-     - 0.35 %
-     - 0.35 % (typical)
+     - 0.30 %
+     - 0.30 % (typical)
      - model
      - met
    * - Output settled to 1 % from PD falling, on the whole waveform
      - ≤ 30 µs
-     - 15.73 µs
-     - 16.38 µs (slow_cold)
+     - 12.34 µs
+     - 12.83 µs (slow_cold)
      - transistors
      - met
    * - READY from PD falling
@@ -168,44 +179,44 @@ worst corner against the limit.
      - met
    * - READY minus the settle time
      - ≥ 0 µs
-     - 7.52 µs
-     - 6.87 µs (slow_cold)
+     - 10.91 µs
+     - 10.42 µs (slow_cold)
      - transistors
      - met
    * - Output peak from PD falling
      - none
-     - 48.6 µA
-     - 81.8 µA (slow_cold)
+     - 13.3 µA
+     - 36.0 µA (slow_cold)
      - transistors
      -
    * - Settled after a power-up from zero
      - ≤ 30 µs
-     - 14.98 µs
-     - 17.55 µs (slow_cold)
+     - 12.31 µs
+     - 17.62 µs (slow_cold)
      - transistors
      - met
    * - Tone phase after that power-up
      - −183° to −177°
-     - −179.99°
-     - −179.81° (slow_cold)
+     - −180.04°
+     - −179.91° (slow_cold)
      - transistors
      - met
    * - Least loop phase margin
      - ≥ 45°
-     - 55.6°
-     - 55.6° (slow_cold)
+     - 55.7°
+     - 55.7° (slow_cold)
      - transistors
      - met
    * - Active power, both supplies
      - ≤ 400 µW
-     - 317.5 µW
+     - 327.2 µW
      -
      - transistors
      - met
    * - Analog power-down current, fast_hot
      - ≤ 200 nA
      -
-     - 168 nA
+     - 172.4 nA
      - transistors
      - met
    * - Sequencer leakage in power-down
@@ -246,19 +257,27 @@ Phase and magnitude
 The transistor curves are the analog level's own AC response at the nominal I0, taken by
 the model bench at each corner. The dotted lines are the model at the same corner and I0.
 The crossing sits slightly off 100 kHz here because the I0 search is not part of this
-bench. The magnitude peak near 200 kHz at fast_hot is the cells' excess phase, which the
-lead resistors in series with C1 and C2 only partly cancel.
+bench. The magnitude rises by about 0.4 dB near 250 kHz at fast_hot and dips by about
+1.2 dB near 200 kHz at slow_cold. Both come from the cells' excess phase, which the lead
+resistors in series with C1 and C2 only partly cancel.
 
 Tuning law
 ----------
 
 .. image:: datasheet_tuning.png
 
-The crossing follows sqrt(I0) at every corner. The lines are the model at each corner's
-own temperature, and the crosses are the transistors at the ends of the declared range at
-−40 °C and 85 °C. At 85 °C the top of the range gives no crossing on the transistors, so
-the 140 kHz limit is not met there. The records are ``runs/i0_range.txt`` and
-``runs/tune_high.txt``.
+The crossing follows sqrt(I0) at −40 °C and falls behind it at 85 °C, where it goes
+with I0 to the power 0.42. The dotted lines are the model at each corner's own
+temperature. The points are the transistors at 12 values of I0 across the declared range,
+at every corner and both temperature ends, each reached by continuation in I0 from a
+converged operating point (``make range-sweep``, ``runs/range_sweep.txt``, drawn cells
+extracted). The filter crosses −180° at every point. At 85 °C the top of the range gives
+120.0 kHz at slow_cold and 137.9 kHz at typical, so the 140 kHz limit is not met there.
+The cell's voltage budget shows why: at ss, 85 °C and 1.7 V the stack from the q sink
+through the state to the cascodes into node 2 takes about 1.77 V at the top of the range
+(``runs/voltage_budget.txt``, ``runs/tune_high.txt``). The ripple also passes 1.5 dB at
+the top of the range at 85 °C (up to 2.85 dB at fast_hot) and at slow_cold, −40 °C from
+7.9 µA up (1.65 dB at most), while it stays within 1.09 dB at every corner's 100 kHz I0.
 
 Wake-up
 -------
@@ -271,17 +290,16 @@ later (5.25 µs after PD on a clock that rises a quarter of a cycle after PD's e
 raises READY 22 cycles after the synchroniser (23.25 µs after PD). The settle time is the
 time after which IOUT stays, at every instant, within 1 % of its mean around its own
 periodic steady state, fitted over the last three periods of the same run as a mean and
-five harmonics of the tone. IOUT settled 15.73 µs after PD at typical, 16.38 µs at
-slow_cold and 15.51 µs at fast_hot, so READY rose 6.87 µs or more after the output had
-settled; the fit's residual was 0.017 % of the mean or less. The 100 kHz tone then read
-−180.03° and +0.29 dB at typical, −180.01° and −0.37 dB at slow_cold, and −180.02° and
-+0.90 dB at fast_hot.
+five harmonics of the tone. IOUT settled 12.34 µs after PD at typical, 12.83 µs at
+slow_cold and 11.87 µs at fast_hot, so READY rose 10.42 µs or more after the output had
+settled. The 100 kHz tone then read −180.07° and −0.35 dB at typical, −180.04° and
+−1.03 dB at slow_cold, and −180.08° and +0.25 dB at fast_hot, with THD of −37.5, −38.4
+and −35.4 dB.
 
-Before it settles, IOUT overshoots, about 5 µs after PD while the precharge is still held
-and GM_c starts against I_T: it peaked at 48.6 µA at typical, 81.8 µA at slow_cold and
-45.0 µA at fast_hot, and its least value was −0.03 µA. The demodulator's input device sees
-up to about eight times its 10 µA bias before READY, so it must not use IOUT until READY is
-high.
+Before it settles, IOUT overshoots in the first 4 µs after PD, while GM_c starts against
+I_T: it peaked at 13.3 µA at typical, 36.0 µA at slow_cold and 21.0 µA at fast_hot. The
+demodulator's input device sees up to about 3.6 times its 10 µA bias before READY, so it
+must not use IOUT until READY is high.
 
 Noise and dynamic range
 -----------------------
@@ -290,9 +308,9 @@ The output noise is taken from ``.noise`` of the whole circuit at the nominal I0
 integrated from 1 kHz to 1 MHz. Both lead resistors show their own noise in that run. The
 dynamic range sets that noise against the largest tone whose THD meets −40 dB on the
 model. The model holds the cells' fitted curvature but not the mirrors', so it meets the
-limit up to the 8 µA end of its search, while the transistors reach −40 dB near 4 µA. For
-the 4 µA tone the estimate is 32 dB. Both figures are estimates and miss the 50 dB
-stretch row.
+limit up to the 8 µA end of its search, while the transistors meet it at 4 µA with
+2.3 dB to spare at fast_hot. For the 4 µA tone the estimate is 33 dB. Both figures are
+estimates and miss the 50 dB stretch row.
 
 Model
 -----
@@ -308,30 +326,31 @@ first-order lag on each path for the cells' and mirrors' delay. The bench ``mode
 (``benches/fit_model.py``) fits β and V_T of each cell, the gains w, a, b, c, c_s and o,
 the node conductances and the capacitors with their lead resistors, all from block
 simulations at the corner. It then compares the model's crossing with the analog level's
-own at the same I0. At typical it reads β = 29.3 µA/V² and V_T = 0.693 V for all three
-cells, w = 0.2476, a = 0.4955 and o = 1.982.
+own at the same I0. At typical it reads β = 29.2 µA/V² and V_T = 0.693 V for all three
+cells, w = 0.2473, a = 0.4947 and o = 2.003.
 
 .. image:: datasheet_model.png
 
 The upper plot shows one section and a cascade of two, the fourth-order section with
 quadrature outputs that is later work. The lower plot is a long spectrum of the THD tone
 on the model, 256 periods of the 4 µA, 50 kHz tone, which would take hours on the
-transistors. The model reads −57 dB there against −40.9 dB on the transistors, because it
-holds the cells' fitted curvature but not the distortion of the mirrors, so its spectra
-show the cells' share of the THD only.
+transistors. The model reads −60.5 dB there against −44.0 dB on the transistors, because
+it holds the cells' fitted static curvature but neither the mirrors' distortion nor the
+cells' own dynamic second harmonic, so its spectra show the cells' static share of the THD
+only.
 
 Area
 ----
 
 ==================================  ==============================================
 ``gm_cell``, drawn                  18,898 µm², three instances
-``sum_mirror``, drawn               6,110 µm²
-Drawn core (three cells and sum)    62,804 µm² of cells, not yet assembled
+``sum_mirror``, drawn               7,518 µm²
+Drawn core (three cells and sum)    64,212 µm² of cells, not yet assembled
 State capacitors                    20 cap_mim_m3_1 units of 30 × 30 µm (18,000 µm²
                                     of MIM), not yet drawn
 wake_seq, routed                    867 µm² core (54 cells and 80 fill)
 Whole macro                         not yet drawn; the parts above add to about
-                                    81,700 µm² before the bias, input mirror,
+                                    83,100 µm² before the bias, input mirror,
                                     precharge and wiring
 ==================================  ==============================================
 
@@ -339,6 +358,6 @@ Mismatch
 --------
 
 Over 30 fixed-seed samples at typical the crossing at a fixed I0 spreads by σ/mean of
-0.0118, so the 3σ spread is 3.5 % against 4 %. The output DC offset σ is 1.28 µA, which
+0.0116, so the 3σ spread is 3.5 % against 4 %. The output DC offset σ is 1.29 µA, which
 misses the 50 nA stretch row because the loop devices are 30 µm² to keep the cells' delay
 down.

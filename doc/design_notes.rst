@@ -174,7 +174,10 @@ Output DC low
    Holding the sum port low gave the replica's uncascoded I_T sum copy (MPT2) more
    V_SD, and the output's DC fell by 4% to 6%. A cascode on MPT2 like KT1 brought it to
    +1.1% at typical in a scratch run, but to +4.0% at fast_hot, where the PC to PCC copy
-   has only 0.1 V of V_SD. The error is listed in ``signoff/pending``.
+   has only 0.1 V of V_SD. When vcn came down for the sum cascode KS (see "Sum cascode at
+   slow_cold"), the error grew to 8% to 13%. With the turn-round copies on vct, MPT2 now
+   has a cascode of its own, KT2 (four KT1 units) on vct, and the output's DC reads
+   −1.4% to +3.6% of the input bias over the corners and temperatures.
 
 Gain step above f0
    The delay of the damping path (cell and turn-round) turned the band-pass tail into a
@@ -290,6 +293,16 @@ the nominal 4.157 µA would need 14.5 µA for 140 kHz, and the span of 16 allows
 even a perfect law ends 1.5% short. The transistors do worse, because at 85 °C the
 crossing follows I0 to the power 0.42 (see "Tuning range at high I0").
 
+On the circuit as it now stands (``make budget`` on commit f58a45e, schematics) the
+chain at ss, 85 °C, 1.7 V reaches 12.32 µA, where f0 is 119.7 kHz, and its ``op`` fails
+at the next step (12.56 µA). The tune bench's ramp in a transient does reach 12.8 µA
+there. The q floor misses by 9 to 11 mV at the operating point and by up to 43 mV at the
+tone's trough. The sources into n1 and n2, now on vct, keep 13 to 17 mV at the operating
+point and miss by 31 to 44 mV at the tone's peak. At ff, −40 °C, 1.9 V with I0 at the
+bottom every stack of the cells, the replica and the sources keeps its margin, and the
+least device is sum_mirror's turn-round diode PB (−10.4 mV, and −66.5 mV for PC in the
+tone), because vct sits high at −40 °C.
+
 Unequal density in M2 and M4
    The first change aimed at the gap between the state and q. M2 became three units at
    half of Iz (P4C one unit), and MO one unit, so that Vov(M2)/Vov(M4) = 1/√6 and
@@ -338,6 +351,22 @@ Sum cascode at slow_cold
    KS (gate vcn) kept −4 mV at slow_cold, −40 °C with sd at the PS diode's level. The
    upper diode of the vcn stack, MNCN2, went from W=1 to W=3, which lowers vcn and the sum
    port, and KS keeps 55 mV.
+
+The r node carrying the signal
+   With the output mirror saturated, THD at fast_hot still read −40.5 dB on the extracted
+   cells once KT2 was in. The budget by path (``make thd-budget``) put most of the second
+   harmonic in the cells, and the cell's own HD2 was dynamic: −67.8, −49.2 and −43.5 dBc
+   at 5, 50 and 100 kHz for 0.1 V peak at fast_hot. Node r, the common source of ME, M1,
+   M4 and MO, is held by the r loop, whose dominant pole CY1 and CY2 (two W=18 L=20 MOS
+   capacitors on yr) kept it near 1.3 MHz, so r carried 2.5 mV of the 50 kHz signal.
+   Holding r ideal in a scratch deck took the cell from −50.3 to −57.0 dBc. CY1 and CY2
+   are now W=9. At W=4.5 the cells got faster still and the ripple at slow_cold rose to
+   1.74 dB on the schematics; at W=12 fast_hot read −41.7 dB on the extracted cells. With
+   W=9 the extracted filter reads −44.0, −43.1 and −42.3 dB at typical, slow_cold and
+   fast_hot, and the ripple 0.29, 1.09 and 0.49 dB (clean-clone CI run of bea5f65). At
+   100 kHz, where the band-pass state is largest, the same budget still reads −35.3 dB
+   at fast_hot, with GM_c's sum copies and the input mirror's node-2 copy as the largest
+   shares (``runs/thd_budget.txt``).
 
 Wider I0 units
    As the third change aimed at the top, PI, PB and PIO went from L=4 to L=2, on top of the
@@ -481,6 +510,35 @@ Truncated summary lines
 A power-up by optran at slow_cold
    A 10 µs ``optran`` ramp stopped ngspice at slow_cold in power-down, so the states
    bench powers up by a transient from zero.
+
+Continuation by ``alter``
+   Stepping I0 with ``alter`` and ``op`` is no continuation in ngspice 45. Each ``op``
+   starts from the default junction voltages, and gmin and source stepping restart from
+   zero, so a 1% chain at slow_cold, 85 °C needed source stepping at every step and
+   failed at 12.06 µA. A ``dc`` sweep would continue, but signoff's ``.spiceinit`` sets
+   ``ngbehavior=hsa``, in which every sweep point is solved from scratch. The range
+   benches (``benches/continuation.py``) therefore move I0 in a short transient, in 2%
+   steps of 2 µs with a 40 µs hold at each target, and settle each point with a Newton-only
+   ``op`` (``optran 1 0 0 0 1u 0``) started from a ``.nodeset`` of the hold state. It must
+   land within 1 mV of that state. The first ``op`` at the nominal I0 runs with
+   ``optran 1 1 1 0 1u 0``, whose zero step switches the transient fallback off, so a
+   failed operating point is an error and the bench prints a reason instead of a figure.
+
+The transient fallback at the top of the range
+   The tune bench read "no crossing" at the top of the range at 85 °C, typical and
+   slow_cold, with the cells extracted. The plain ``op`` there had failed, and ngspice's
+   own transient fallback, which ramps the supplies with the replica filter empty,
+   returned a dead filter with q at 2 mV. With the continuation above the same point
+   reads 119.1 kHz at slow_cold, 85 °C, from a converged operating point.
+
+CI time on a slower machine
+   The clean-clone CI run of bea5f65 took 14 min 53 s on 8 cores, against 10 min 58 s
+   for 2befd4a. The wake run at typical, run alone on the same machine, took 267 s of
+   ngspice time for 17,357 time points, against 184.6 s for 17,310 in
+   ``runs/wake_rusage.txt``, so the machine was about 1.45 times slower per step, and the
+   circuit's step count did not change. The spec stage is also longer than its CPU time
+   over 8 slots (702 s against 553 s), because signoff starts the benches in the order of
+   the rows and the start-up run, about 340 s a corner, only starts after 325 s.
 
 Power against the budget
 ------------------------

@@ -6,10 +6,11 @@ requirements and the plan alone. Their findings R1 to R9 are kept below with the
 the circuit carries and the bench or run that covers each one. A second reading of the
 plan added S1 and S2. The first cut was then run at every corner and read again, which
 gave C1 to C9, and the revision of the plan that followed was reviewed once more (T1 to
-T5). The plan's second revision was read once (V1 to V5); V3, the wake-up, is built
-and stands below, and the other findings of that reading are not built yet. Where a
-finding is not yet covered in full, the table says what is missing, and the
-item stands in ``signoff/pending``.
+T5). The plan's second revision was read once (V1 to V5). The corner-closed circuit was
+also run and read again, which gave the findings U1 to U5 and U9 on the cell's voltage
+budget, kept here with the fix that the circuit carries. Where a finding is not yet
+covered in full, the table says what is missing, and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +221,50 @@ item stands in ``signoff/pending``.
        held under twice the bias and stands in ``signoff/pending``.
      - ``wake`` at every corner with the ``wake_order`` row; ``logic`` on the RTL and the
        gate-level netlist, with the early-ready fault.
+   * - V1
+     - The state sits one V_GS(M2) above q, and at ss, 85 °C and the top of the range
+       V_GS(M2) is near 1.1 V while q needs 0.13 V, so the state's peak would reach about
+       1.3 V against a ceiling near 1.13 V for the sources into n1 and n2.
+     - high
+     - The budget was written first (design notes, "The cell's voltage budget", from
+       ``make budget``). It shows the diode stacks with 216 to 394 mV to spare and two
+       binding items: the q floor (−68 mV) and the cascodes into n1 and n2 as biased by
+       one line (−41 to −55 mV). The cascodes whose current follows I0 now hang on a
+       line of their own (vct), MQ is wider, and unequal density in M2 and M4 was tried
+       and taken out (it bent the law, 83.4 kHz at the top). The state bias was not
+       raised.
+     - ``make budget`` (``runs/voltage_budget.txt``); ``make headroom``; ``tune`` at
+       slow_cold, 85 °C; ``runs/tune_high.txt``.
+   * - V2
+     - The range fits only with about 1.5% of frequency at each end, and with 3% margins
+       even an exact law needs 17.0:1; the M3 and M4 diode stacks may be as tight as the
+       state's.
+     - high
+     - The margins relied on are stated in the design notes: 4.5% at the bottom (66.85 kHz
+       at fast_hot, −40 °C, in the clean-clone CI run of bea5f65), and none at the top,
+       where even an exact square law from the nominal I0 ends 1.5% short. The diode stacks are in the budget and do not
+       bind. ``tune_high`` stands in ``signoff/pending`` as out of reach on that budget,
+       with three attempts aimed at it.
+     - ``tune`` at every corner and both temperatures; ``make range-sweep``
+       (``runs/range_sweep.txt``).
+   * - V4
+     - Level shifts in the loop with their bodies on vss leave η(V_ov,x − V_ov,0)/2
+       uncancelled: about +34% of g at the bottom and −36 dB of HD2.
+     - high
+     - No level shift or isolated well was added. The budget showed neither the q floor
+       nor the ceilings to be a body-effect problem, and the density variant, which
+       lowers V_GS(M2) more than a well would, already broke the law.
+     - ``thd`` and ``tune`` on the built circuit; the density variant in
+       ``runs/tune_high.txt``.
+   * - V5
+     - Continuation in I0 cannot show that the range ends start up, and an ``op`` that
+       fails between two working points often marks a fold.
+     - medium
+     - The states bench compares, at both range ends and both temperature ends and at
+       10 µA at −40 °C, the state that a power-up with the PD preset reaches against the
+       state reached by continuation from the nominal I0.
+     - ``states`` with the ``state_range`` row (at most 3 mV) at every corner and both
+       temperatures.
    * - S1
      - The ripple limit binds the extracted core, but only a configuration of kind
        models exists, so a layout that lowers GM_c's mirror pole can pass
@@ -237,3 +282,56 @@ item stands in ``signoff/pending``.
        lowest, nominal and highest I0 of the declared range, at every corner, and
        prints the least margin of all.
      - ``loop`` (Middlebrook's double injection at the gate of each FVF sink).
+   * - U1
+     - The tune bench's "no crossing" at the top of the range at 85 °C came from
+       ngspice's transient fallback after a failed ``op``: a dead filter with q at 2 mV.
+     - high
+     - The range benches reach each point by a ramp of I0 in a transient and settle it
+       with a Newton-only ``op`` with the fallback switched off; a failed operating point
+       prints a reason and no figure. The shared runner fails on the fallback.
+     - ``tune``, ``headroom``, ``states`` and ``range_sweep`` (``benches/continuation.py``
+       with its tests); ``make range-sweep``.
+   * - U2
+     - Node q falls linearly with I0 to 44 mV at the top of the range at 85 °C, so the q
+       sink MQ sits deep in triode.
+     - high
+     - MQ is W=160 L=0.5 with its follower's bias doubled for the loop's margin. It
+       keeps 50 mV at every corner's nominal I0, but the q floor at the top of the range
+       cannot be closed within the budget, so the range ends stay in
+       ``signoff/pending``.
+     - ``make headroom`` (``runs/headroom.txt``); ``loop`` at every corner.
+   * - U3
+     - THD is second harmonic with under 1 dB of margin, and most of it is made outside
+       the cells' fitted curvature.
+     - high
+     - The budget by path showed the cells' own HD2 to be dynamic, from node r carrying
+       the signal through a slow r loop, with the output mirror's cascodes in triode at
+       85 °C as the second source. The r loop is twice as fast (CY W=9) and the output
+       cascodes sit on a line that saturates them. THD now reads −44.0, −43.1 and
+       −42.3 dB at typical, slow_cold and fast_hot (clean-clone CI run of bea5f65).
+     - ``thd`` at every corner; ``make thd-budget`` (``runs/thd_budget.txt``).
+   * - U4
+     - Ripple sits at its limit: 1.49 dB at fast_hot and 1.495 dB in one crossing run.
+     - medium
+     - With the turn-round cascodes saturated the ripple came down, and the faster r
+       loop raised it at slow_cold, so CY was sized for both (W=9 rather than 4.5). The
+       ripple reads 0.29, 1.09 and 0.49 dB at typical, slow_cold and fast_hot (clean-clone
+       CI run of bea5f65), and 1.23 dB at most at the crossings of the specification's ranges
+       (ff with high passives, −40 °C), against the goal of 1.2 dB, which stands in
+       ``signoff/pending``.
+     - ``trim`` at every corner; ``make crossings`` (``runs/crossings.txt``).
+   * - U5
+     - The declared range holds points that do not work: at 10 µA at −40 °C the
+       fallback gave "no crossing" between working points.
+     - medium
+     - Every point is reached by continuation. The range sweep records the crossing and
+       the ripple at 12 points at every corner and both temperatures; the ripple passes
+       1.5 dB near the ends of the range, which the sweep records.
+     - ``make range-sweep`` (``runs/range_sweep.txt``); ``states`` at 10 µA, −40 °C.
+   * - U9
+     - ``xschem/replica_bias.sch`` was typed out by a script, so an edit in xschem
+       would be lost at the next build.
+     - low
+     - The schematic is the source and the script is gone. The power-down short fault
+       patches the schematic.
+     - ``pd_current`` with the ``pd_short`` fault.
