@@ -57,8 +57,9 @@ Performance
 -----------
 
 Run: the clean-clone CI run of commit bea5f65 (``signoff run`` of
-``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
-from the same run. Worst is the worst corner against the limit.
+``signoff/caiman_phase.toml``). The plots come from the same run. The clean-clone CI run
+of ba12a6a gave the same figures, and its table is kept in
+``runs/signoff_caiman_phase.md``. Worst is the worst corner against the limit.
 
 .. list-table::
    :header-rows: 1

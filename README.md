@@ -51,9 +51,11 @@ follows sqrt(I0).
 
 The figures below are from the clean-clone CI run of commit bea5f65 (`.ci/run` with an
 empty HOME, on 8 cores). That run stopped after `signoff/caiman_phase.toml` because the
-pending list still held the THD row, which the run met; the next commit removed the row,
-and its own clean-clone CI run gave the same figures and a green exit (see
-`runs/signoff_caiman_phase.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`).
+pending list still held the THD row, which the run met. Commit ba12a6a removed the row, and
+its own clean-clone CI run gave the same figures for every row, SIGNOFF OPEN for
+caiman_phase, SIGNOFF PASS for gm_cell and sum_mirror, and exit 0 in 14 min 42 s, while
+other simulations shared the machine. Its tables are kept in `runs/signoff_caiman_phase.md`,
+`runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`.
 The datasheet, `doc/datasheet.rst`, gives the same figures for an integrator.
 Every row of `signoff/caiman_phase.toml` simulates the whole circuit with `gm_cell` and
 `sum_mirror` from their extracted layouts (capacitance only) and the other blocks from their
@@ -109,9 +111,9 @@ the replica and the sources into n1 and n2 keeps 50 mV of V_DS − V_dsat at eac
 1.5 dB near the top of the range at 85 °C; both stand in `signoff/pending`.
 
 The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
-in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD GMCELL_TYP at typical and
-GMCELL_FF at fast_hot for 0.1 V peak against −40 dB. `sum_mirror` (7,518 µm²) holds its GM_c
-copy ratio within SUMCOPY against ±0.8%. Four planted faults are [[fault]] entries and are
+in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −45.3 dB at typical and
+−44.1 dB at fast_hot for 0.1 V peak against −40 dB. `sum_mirror` (7,518 µm²) holds its GM_c
+copy ratio within +0.19% to +0.24% against ±0.8%. Four planted faults are [[fault]] entries and are
 caught: a drain of `sum_mirror` on the wrong net (LVS), the power-down short of the replica
 filter (power-down current), a unit of the input's copy to the sum with its gate on the
 wrong net, which moves the model's fitted gain a from 0.50 to 0.25 and fails the ripple, and a sequencer counter that
