@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Model of the all-pass section fitted to block simulations, against the analog level's own crossing."""
+"""Model of the all-pass section fitted to block simulations, against the analog level's own crossing.
+
+The crossing and the output noise that the model is judged against come from the analog level
+on the core as signoff supplies it. An extracted core is flat and has no place for meters, so
+the operating point that the block fixtures start from comes from a metered copy of the core's
+schematic, on the same blocks.
+"""
 import json
 import math
 import os
@@ -13,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, section as sec  # noqa: E402
 from model.ngspice import OutputError, SimulationError, read_figures, read_table, run_batch as run  # noqa: E402
-from whole_circuit import analog_deck  # noqa: E402
+from whole_circuit import BenchError as NetlistError, analog_deck, instantiated, netlist, subcircuits  # noqa: E402
 
 THD_LIMIT_DB = -40.0
 TONE_HZ = 50e3
@@ -30,23 +36,30 @@ def swap(text, old, new):
     return text.replace(old, new)
 
 
-def circuit(cells_path):
-    """The analog level, with meters on the currents that the fixtures need."""
+def metered(cells_path):
+    """The analog level on the core's schematic, renamed core_metered, with meters on the currents
+    that the fixtures need; every block comes from the cell netlist."""
     cells = Path(cells_path).read_text()
     core = Path("spice/core.spice").read_text()
-    analog = Path("spice/caiman_analog.spice").read_text().replace(".include core.spice", "")
+    analog = Path("spice/caiman_analog.spice").read_text()
 
+    core = swap(core, ".subckt core ", ".subckt core_metered ")
     core = swap(core, "io_b n1 b_out vbn", "io_b_m n1 b_meter vbn")
     core = swap(core, "io_c n2 c_out vbn", "io_c_m n2 c_meter vbn")
     core = swap(core, "pd_b io_a n2 n1 vbn", "pd_b io_a_m n2 n1 vbn")
     meters = ["Vmeter_b b_out b_meter 0", "Vmeter_c c_out c_meter 0",
               "Vmeter_ia io_a io_a_m 0", "Vmeter_ib io_b io_b_m 0", "Vmeter_ic io_c io_c_m 0"]
-    core = swap(core, ".ends core", "\n".join(meters) + "\n.ends core")
+    core = swap(core, ".ends core", "\n".join(meters) + "\n.ends core_metered")
 
+    analog = swap(analog, "vbn vbp vcn vcp vct core\n", "vbn vbp vcn vcp vct core_metered\n")
     analog = swap(analog, "Xin vss pd_b iin n2 sum vcn", "Xin vss pd_b iin n2 sum_in vcn")
     analog = swap(analog, "io_c n1 sum n2 vpre", "io_c n1 sum_t n2 vpre")
     analog = swap(analog, ".ends caiman_analog", "Vmeter_in sum sum_in 0\nVmeter_t sum_t sum 0\n.ends caiman_analog")
-    return cells + "\n" + core + "\n" + analog
+    text = cells + "\n" + core + "\n" + analog
+    missing = sorted(instantiated(text) - subcircuits(text))
+    if missing:
+        raise BenchError(f"{cells_path} lacks the cells {', '.join(missing)} that the core's schematic holds")
+    return text
 
 
 OP_NAMES = {
@@ -64,8 +77,23 @@ def echo_lines(names, prefix):
     return "\n".join(lines)
 
 
-ANALOG_CONTROL = f"""op
+# the operating point, and the lead resistors' share of the output noise, on the metered schematic
+OP_CONTROL = f"""op
 {echo_lines(OP_NAMES, "op_")}
+noise v(hout) isrc dec 20 1k 1meg 1
+setplot noise2
+let noise_r1 = onoise_total_r.xdut.xcore.xr1.x0.rbody
+let noise_r2 = onoise_total_r.xdut.xcore.xr2.x0.rbody
+echo "noise_r1 = $&noise_r1"
+echo "noise_r2 = $&noise_r2"
+"""
+
+# the crossing and the output noise on the supplied core
+ANALOG_CONTROL = """op
+let states_v1 = v(xdut.n1)
+let states_v2 = v(xdut.n2)
+echo "states_v1 = $&states_v1"
+echo "states_v2 = $&states_v2"
 ac dec 50 1k 1meg
 let h_re = real(i(vout))
 let h_im = imag(i(vout))
@@ -73,24 +101,29 @@ wrdata analog_ac.txt h_re h_im
 noise v(hout) isrc dec 20 1k 1meg 1
 setplot noise2
 let noise_out = onoise_total
-let noise_r1 = onoise_total_r.xdut.xr1.x0.rbody
-let noise_r2 = onoise_total_r.xdut.xr2.x0.rbody
 echo "noise_out = $&noise_out"
-echo "noise_r1 = $&noise_r1"
-echo "noise_r2 = $&noise_r2"
 """
 
+
 def state_networks():
-    """The capacitors and lead resistors of n1 and n2, as drawn in the analog level, on nodes p1 and p2."""
+    """The capacitors and lead resistors of n1 and n2, as drawn in the core, and their wire loads, on nodes p1 and p2."""
     lines = []
-    for line in Path("spice/caiman_analog.spice").read_text().splitlines():
-        words = line.split()
-        if words and re.fullmatch(r"(?i)(XR[12]|XC[12]_\d+|XCP[12]_\d+|Cw_n[12])", words[0]):
-            names = {"n1": "p1", "n2": "p2", "c1": "pc1", "c2": "pc2", "vss": "0"}
-            lines.append(" ".join([words[0]] + [names.get(word, word) for word in words[1:]]))
+    for path in ("spice/core.spice", "spice/caiman_analog.spice"):
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if words and re.fullmatch(r"(?i)(XR[12]|XC[12]_\d+|XCP[12]_\d+|Cw_n[12])", words[0]):
+                names = {"n1": "p1", "n2": "p2", "c1": "pc1", "c2": "pc2", "vss": "0"}
+                lines.append(" ".join([words[0]] + [names.get(word, word) for word in words[1:]]))
     if len([line for line in lines if line.upper().startswith("XR")]) != 2:
-        raise BenchError("spice/caiman_analog.spice: the two lead resistors not found")
+        raise BenchError("spice/core.spice: the two lead resistors not found")
+    if len([line for line in lines if line.upper().startswith("CW_N")]) != 2:
+        raise BenchError("spice/caiman_analog.spice: the wire loads of n1 and n2 not found")
     return "\n".join(lines)
+
+
+def with_noise_output(text):
+    """The deck with the output current read as a voltage, which .noise needs."""
+    return swap(text, "Vout iout ild 0\n", "Vout iout ild 0\nHout hout 0 Vout 1\n")
 
 
 def blocks_deck(header, cells_path, op, i0):
@@ -300,17 +333,24 @@ def main():
             raise BenchError("benches/i0_range.inc: no i0_nom")
         i0 = float(i0[1]) * 1e-6
 
-        # analog level: operating point, crossing and output noise
-        text = analog_deck("model fit", header, circuit(cells_path), i0,
-                           "set wr_vecnames\nset wr_singlescale\n" + ANALOG_CONTROL).replace("Vout iout ild 0", "Vout iout ild 0\nHout hout 0 Vout 1")
-        log = run(folder, "analog", text)
-        op = read_figures(log, list(OP_NAMES), prefix="op_")
-        noise = read_figures(log, ["noise_out", "noise_r1", "noise_r2"])
-        if min(noise.values()) <= 0:
-            raise BenchError(f"no output noise, or a lead resistor without noise: {noise}")
+        # analog level on the supplied core: crossing and output noise
+        text = analog_deck("model fit, analog level", header, netlist(cells_path, whole=False), i0,
+                           "set wr_vecnames\nset wr_singlescale\n" + ANALOG_CONTROL)
+        log = run(folder, "analog", with_noise_output(text))
+        states = read_figures(log, ["states_v1", "states_v2"])
+        noise = read_figures(log, ["noise_out"])
         frequency, analog = ac_table(folder / "analog_ac.txt", ["h_re", "h_im"], 151)
         h = analog["h_re"] + 1j * analog["h_im"]
         f180_transistors = sec.crossing(frequency, sec.unwrapped_phase_deg(h))
+
+        # the same level on the metered schematic: the fixtures' operating point
+        text = analog_deck("model fit, operating point on the core's schematic", header, metered(cells_path), i0, OP_CONTROL)
+        log = run(folder, "operating", with_noise_output(text))
+        op = read_figures(log, list(OP_NAMES), prefix="op_")
+        noise.update(read_figures(log, ["noise_r1", "noise_r2"]))
+        if min(noise.values()) <= 0:
+            raise BenchError(f"no output noise, or a lead resistor without noise: {noise}")
+        shift = max(abs(states["states_v1"] - op["v1"]), abs(states["states_v2"] - op["v2"]))
 
         # the blocks on their own fixtures
         run(folder, "blocks", blocks_deck(header, cells_path, op, i0))
@@ -318,7 +358,7 @@ def main():
         section = build_section(folder, op)
         f180_model = sec.f180(section)
         tone_peak = largest_tone(section)
-    except (KeyError, OSError, BenchError, OutputError, SimulationError, sec.ModelError) as error:
+    except (KeyError, OSError, BenchError, NetlistError, OutputError, SimulationError, sec.ModelError) as error:
         print(f"fit_model.py: error: {error}", file=sys.stderr)
         return 1
 
@@ -328,6 +368,7 @@ def main():
     print(f"f180_transistors_khz = {f180_transistors / 1e3:.4f}")
     print(f"f180_model_khz = {f180_model / 1e3:.4f}")
     print(f"f180_err_pct = {abs(f180_model / f180_transistors - 1) * 100:.4f}")
+    print(f"state_shift_mv = {shift * 1e3:.3f}")
     for tag in "abc":
         cell = getattr(section, "cell_" + tag)
         print(f"beta_{tag}_ua_v2 = {cell.beta * 1e6:.4f}")

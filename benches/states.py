@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.ngspice import SimulationError, run_batch  # noqa: E402
 from continuation import Chain, ContinuationError, RawError, declared_range, read_raw, states_at  # noqa: E402
+from whole_circuit import BenchError, core_net, netlist  # noqa: E402
 
-CELLS = ["replica_bias", "input_mirror", "sum_mirror", "precharge"]
 CELL_NODES = ["r", "q", "a", "b", "d2", "g", "p4", "ex", "yr", "oh", "ol", "kb"]
 REPLICA_NODES = ["rr", "qr", "ar", "br", "d2r", "gr", "p4r", "yrr", "outr", "vgf"]
 STATES = ["n1", "n2"]
@@ -19,21 +19,12 @@ class StateError(Exception):
     pass
 
 
-def nodes():
+def nodes(cell_text):
+    """The held nodes: both states, every cell's nodes as the given core names them, and the replica's."""
     names = [f"xdut.{state}" for state in STATES]
-    names += [f"xdut.xcore.xgm_{cell}.{node}" for cell in "abc" for node in CELL_NODES]
+    names += [f"xdut.xcore.{core_net(cell_text, f'xgm_{cell}', node)}" for cell in "abc" for node in CELL_NODES]
     names += [f"xdut.xbias.{node}" for node in REPLICA_NODES]
     return names
-
-
-def circuit(cell_text, folder="build/xschem"):
-    parts = [cell_text] + [Path(f"{folder}/{name}.spice").read_text() for name in CELLS]
-    text = "\n".join(parts)
-    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
-    text = re.sub(r"(?m)^\.end\s*$", "", text)
-    core = Path("spice/core.spice").read_text()
-    analog = Path("spice/caiman_analog.spice").read_text().replace(".include core.spice", "")
-    return text + "\n" + core + "\n" + analog
 
 
 def deck(header, body, control, pd_source, supply="{vdd}", i0="{i0_nom}"):
@@ -61,9 +52,9 @@ set num_threads=1
 """
 
 
-def held(level):
-    """Control text for an operating point started with every listed node at level (a {vdd} expression)."""
-    return "\n".join([f".nodeset v({node})={level}" for node in nodes()])
+def held(names, level):
+    """Netlist lines that start an operating point with every listed node at level (a {vdd} expression)."""
+    return "\n".join([f".nodeset v({node})={level}" for node in names])
 
 
 def report_lines(names):
@@ -166,15 +157,16 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
-        body = circuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        body = netlist(cells, whole=False)
+        names = nodes(cells.read_text())
         header_text = Path(header).read_text()
         supply = float(re.search(r"(?m)^\.param vdd=([0-9.]+)", header_text)[1])
         temperature = float(re.search(r"(?m)^\.temp\s+(-?[0-9.]+)", header_text)[1])
         limits = declared_range()
-    except (KeyError, OSError, TypeError, ContinuationError) as error:
+    except (KeyError, OSError, TypeError, BenchError, ContinuationError) as error:
         print(f"states.py: error: {error}", file=sys.stderr)
         return 1
-    names = nodes()
     report = report_lines(names)
     pd_low = "Vpd pd 0 0"
 
@@ -185,8 +177,8 @@ def main():
                    POWERUP_PD, POWERUP_SUPPLY)
     try:
         reached = read_states(run(folder, "powerup", powerup), len(names))
-        low = read_states(run(folder, "low", deck(header, body + "\n" + held("0.3"), "op\n" + report, pd_low)), len(names))
-        high = read_states(run(folder, "high", deck(header, body + "\n" + held(f"{supply - 0.3:.3f}"), "op\n" + report, pd_low)), len(names))
+        low = read_states(run(folder, "low", deck(header, body + "\n" + held(names, "0.3"), "op\n" + report, pd_low)), len(names))
+        high = read_states(run(folder, "high", deck(header, body + "\n" + held(names, f"{supply - 0.3:.3f}"), "op\n" + report, pd_low)), len(names))
         # The same power-up with only the replica's input filter charged to its operating
         # level, which separates the cells' own start-up from the filter's preset.
         charged = body + f"\n.ic v(xdut.xbias.vgf)={low[names.index('xdut.xbias.vgf')]:.4f}"

@@ -17,8 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.ngspice import OutputError, SimulationError, read_figures, run_batch  # noqa: E402
 
-ANALOG_BLOCKS = ["gm_cell", "input_mirror", "sum_mirror", "replica_bias", "precharge"]
+KIT_DEVICE = "sky130_fd_pr__"
 TONE_HZ = 100e3
+
+# the top level's own includes, which a bench replaces by the cell netlist
+TOP_INCLUDES = (".include core.spice", ".include caiman_analog.spice", ".include ../build/wake_seq/wake_seq.spice")
 
 # rusage lines, as ngspice prints them, and the figure each becomes
 RUSAGE = {
@@ -90,32 +93,72 @@ def subcircuits(text):
     return {name.lower() for name in names}
 
 
-def kit_cells(text):
-    return {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)}
+def instantiated(text):
+    """Subcircuits that the X lines of text call, the kit's devices left out."""
+    names = set()
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        ahead = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            ahead.append(word)
+        if ahead and not ahead[-1].lower().startswith(KIT_DEVICE):
+            names.add(ahead[-1].lower())
+    return names
+
+
+def core_body(text):
+    """The lines of the core's own subcircuit in a cell netlist."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+core\s.*?^\s*\.ends\b", text)
+    if not found:
+        raise BenchError("the cell netlist has no core; list it in the bench's cell key")
+    return found[0]
+
+
+def flat_core(text):
+    """True for an extracted core, which holds the kit's devices alone."""
+    return not instantiated(core_body(text))
+
+
+def core_net(text, block, net):
+    """Name under the core of the net `net` of its block `block`.
+
+    The schematic core keeps its blocks as subcircuits (xgm_a.r), and the extracted core is
+    flat, with the block's nets named after their path (xgm_a_r).
+    """
+    if not flat_core(text):
+        return f"{block}.{net}"
+    name = f"{block}_{net}"
+    if not re.search(rf"(?im)^[^*].*\s{re.escape(name)}(\s|$)", core_body(text)):
+        raise BenchError(f"the extracted core has no net {name}")
+    return name
 
 
 def netlist(cells_path, whole):
     """The analog level, or the whole macro, on the given cells.
 
-    The cell netlist must define every analog block and, for the whole macro,
-    every kit cell of the sequencer's netlist: a missing one fails here, by name.
+    Every block, the core among them, comes from the cell netlist. Each subcircuit that the
+    levels and the cells call must be defined there, and a missing one fails here, by name.
     """
     cells = Path(cells_path).read_text()
-    core = read("spice/core.spice")
-    analog = without(read("spice/caiman_analog.spice"), ".include core.spice", "spice/caiman_analog.spice")
-    parts = [cells, core, analog]
-    needed = set(ANALOG_BLOCKS)
+    analog = read("spice/caiman_analog.spice")
+    if re.search(r"(?im)^\s*\.include", analog):
+        raise BenchError("spice/caiman_analog.spice includes a file; its blocks must come from the cell netlist")
+    parts = [cells, analog]
     if whole:
         sequencer = read("build/wake_seq/wake_seq.spice")
         top = read("spice/caiman_phase.spice")
-        for line in (".include caiman_analog.spice", ".include ../build/wake_seq/wake_seq.spice"):
+        for line in TOP_INCLUDES:
             top = without(top, line, "spice/caiman_phase.spice")
         parts += [sequencer, top]
-        needed |= kit_cells(sequencer)
-    missing = sorted(needed - subcircuits(cells))
+    text = "\n".join(parts)
+    missing = sorted(instantiated(text) - subcircuits(text))
     if missing:
         raise BenchError(f"{cells_path} lacks the cells {', '.join(missing)}; list them in the bench's cell key")
-    return "\n".join(parts)
+    return text
 
 
 # I0 search, f0 follows sqrt(I0). I0 is changed with alter and no reset, so every

@@ -204,6 +204,18 @@ Search in the second state
    the tone at −177.2°. The cells' fix (see "No operating point at slow_cold") removed
    that state.
 
+Band-pass centre off the crossing
+   The core's own bench (``benches/core.sp``, ``signoff sim signoff/core.toml core
+   --schematic``) searches I0 for the 100 kHz crossing and then reads the band-pass state
+   v(n2) against the input current. Node 2 takes its copy of the input through a sink, so
+   the phase runs from −90° well below f0 towards −270° above it, and the centre is −180°.
+   It lies at 106.2 kHz at typical, 105.2 kHz at slow_cold and 107.2 kHz at fast_hot,
+   against the row's 98 to 102 kHz. R2·C2 gives v(n2) 4.2° of lead over the centre at
+   100 kHz, and the delays of GM_c (97 ns) and of its sum copies (23 ns) take it back, so
+   the current that the sum subtracts is centred on the crossing while the node voltage
+   is not. The plate of C2 behind R2 centres at 96.5 kHz, and the peak of |v(n2)| lies at
+   97.9 to 103.4 kHz. The row stands in ``signoff/pending``.
+
 The cell's voltage budget
 -------------------------
 
@@ -460,6 +472,17 @@ Search copy in the transient
    timepoints and 576 s; the new wake run takes 17,310 timepoints (4,391 of them rejected)
    and 182 s, with no warning (``runs/wake_rusage.txt``).
 
+Two definitions of a drawn cell
+   With the core listed as a cell, signoff's netlist holds the core's schematic with
+   schematic copies of gm_cell and sum_mirror. A command bench that lists gm_cell and
+   sum_mirror too gets their extractions ahead of those copies, and ngspice keeps the
+   first definition of a subcircuit and ignores the others with a warning. The command
+   benches therefore simulate the drawn cells inside the core, and each keeps the cell
+   netlist ahead of the text it adds. A deck gets only the cells it names. trim names
+   sum_mirror for its copy fixture but not gm_cell, so its core holds the schematic
+   gm_cell, and the ripple at typical read 0.61 dB against 0.29 dB with both cells
+   extracted (bea5f65).
+
 Block currents
    ngspice ignores ``.probe`` on nested instances, so the analog level keeps one supply
    port per block and the top ties them to VDDA.
@@ -578,6 +601,15 @@ pick-off source, ``sum_mirror`` driven at its ports with the cells' currents, th
 each state node at 100 kHz, and the kit's capacitors and lead resistors on their own. The
 model's crossing then lands within 0.10 % to 0.35 % of the analog level's own (clean-clone
 CI run of 624ecdf).
+
+The crossing that the model is judged against, and the output noise of the range
+estimate, come from the analog level on the core as signoff supplies it. A drawn core is
+extracted flat, with no subcircuit boundary to put meters on b_out and c_out, so the
+fixtures start from the operating point of a copy of ``spice/core.spice`` with meters
+(``core_metered``), on the same cells. The lead resistors' noise is read on that copy too,
+and the state nodes and lead branches of the node fit come from ``spice/core.spice``. The
+bench prints ``state_shift_mv``, the largest difference of n1 and n2 between the two
+levels, which reads 0 while the core is its schematic.
 
 Forced state nodes that found no operating point
    Our first node fit forced n1 and n2 with sources while every cell read its own held

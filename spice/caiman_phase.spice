@@ -1,5 +1,6 @@
 * caiman_phase top: analog level and the wake-up sequencer
 
+.include core.spice
 .include caiman_analog.spice
 .include ../build/wake_seq/wake_seq.spice
 

@@ -1,5 +1,7 @@
 """Model of the all-pass section: analytic responses, fits and garbled simulator output."""
 import math
+import re
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,7 +12,10 @@ from model import fit
 from model import section as sec
 from model.ngspice import OutputError, read_figures, read_table
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+import fit_model  # noqa: E402
 
 
 # analytic all-pass
@@ -148,3 +153,36 @@ def test_figures_must_appear_once_as_numbers():
     for text in ("op_v1 = 1.08\nop_v1 = 1.09\n", "op_v2 = 1.0\n", "op_v1 = nan\n", "op_v1 = 1.0.0\n"):
         with pytest.raises(OutputError):
             read_figures(text, ["v1"], prefix="op_")
+
+
+# the bench's netlists
+def cell_file(tmp_path, names):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core a b\n.ends core\n" + "".join(f".subckt {name} a b\n.ends {name}\n" for name in names))
+    return path
+
+
+def test_state_networks_hold_both_nodes_from_the_core(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = fit_model.state_networks().splitlines()
+    first = {line.split()[0].upper(): line.split()[1:3] for line in lines}
+    assert first["XR1"] == ["p1", "pc1"] and first["XR2"] == ["p2", "pc2"]
+    assert sum(nodes == ["pc1", "0"] for nodes in first.values()) == 11
+    assert sum(nodes == ["p1", "0"] for name, nodes in first.items() if name.startswith("XCP")) == 3
+    assert sum(nodes == ["pc2", "0"] for nodes in first.values()) == 5
+    assert {"CW_N1", "CW_N2"} <= set(first)
+
+
+def test_metered_level_keeps_the_supplied_core_apart(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = fit_model.metered(cell_file(tmp_path, ["gm_cell", "sum_mirror", "input_mirror", "replica_bias", "precharge"]))
+    assert len(re.findall(r"(?im)^\.subckt core\b", text)) == 1
+    assert re.search(r"(?im)^Xcore .* core_metered$", text)
+    for meter in ("Vmeter_b", "Vmeter_c", "Vmeter_ia", "Vmeter_ib", "Vmeter_ic", "Vmeter_in", "Vmeter_t"):
+        assert len(re.findall(rf"(?m)^{meter} ", text)) == 1
+
+
+def test_metered_level_needs_the_core_blocks(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(fit_model.BenchError, match="gm_cell, sum_mirror"):
+        fit_model.metered(cell_file(tmp_path, ["input_mirror", "replica_bias", "precharge"]))

@@ -35,11 +35,25 @@ def test_missing_or_garbled_states_fail(text):
         states.read_states(text, 2)
 
 
+SCHEMATIC_CORE = ".subckt core a b\nXgm_a a b gm_cell\nXgm_b a b gm_cell\nXgm_c a b gm_cell\n.ends core\n"
+
+
+def flat_core():
+    nets = " ".join(f"xgm_{cell}_{node}" for cell in "abc" for node in states.CELL_NODES)
+    return f".subckt core a b\nX0 a b {nets} sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends core\n"
+
+
 def test_every_cell_and_the_replica_are_listed():
-    names = states.nodes()
+    names = states.nodes(SCHEMATIC_CORE)
     assert names[:2] == ["xdut.n1", "xdut.n2"]
     assert all(f"xdut.xcore.xgm_{cell}.q" in names for cell in "abc")
     assert "xdut.xbias.rr" in names and len(names) == len(set(names))
+
+
+def test_an_extracted_core_names_the_cell_nodes_flat():
+    names = states.nodes(flat_core())
+    assert all(f"xdut.xcore.xgm_{cell}_q" in names for cell in "abc")
+    assert len(names) == len(states.nodes(SCHEMATIC_CORE))
 
 
 # points of the range whose state is checked

@@ -116,7 +116,7 @@ crossings sit at the edge of the limit.
 | `spice/` | hand-written levels: `core`, `caiman_analog`, `caiman_phase` |
 | `layout/` | Magic Tcl scripts that draw `gm_cell` and `sum_mirror` from the kit's devices |
 | `rtl/` | `wake_seq` and its clock gate in SystemVerilog |
-| `benches/` | ngspice decks and their post scripts, the bench clock, the command benches (tune, range, headroom, states, loop, wake, start-up, model, voltage budget), the THD path benches, the sequencer's testbench |
+| `benches/` | ngspice decks and their post scripts, the bench clock, the command benches (tune, range, headroom, states, loop, wake, start-up, model, voltage budget), the THD path benches, the core's band-pass bench, the sequencer's testbench |
 | `scripts/` | sequencer synthesis and netlist writer, I0 range, range sweep reader, THD budget runner, datasheet plots, layout pictures |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `runs/` | records of runs kept out of CI, each headed by its command |
