@@ -1,4 +1,4 @@
-* core: band-pass state on node 2 at the I0 of the 100 kHz crossing
+* core: ripple and band-pass state on node 2 at the I0 of the 100 kHz crossing
 .include ../spice/caiman_analog.spice
 .include i0_range.inc
 
@@ -46,12 +46,17 @@ foreach pass 1 2 3 4 5
 end
 
 * final sweep
-ac dec 200 10k 1meg
+ac dec 200 1k 1meg
 let phase = 180/pi*cph(i(vout))
+let mag = db(i(vout))
 meas ac f180 when phase=-180
+meas ac mag_max max mag from=1k to=1meg
+meas ac mag_min min mag from=1k to=1meg
 let f180_khz = f180/1e3
+let ripple_db = mag_max - mag_min
 let i0_ua = $i0*1e6
 echo "f180_khz = $&f180_khz"
+echo "ripple_db = $&ripple_db"
 echo "i0_ua = $&i0_ua"
 
 * band-pass centre
