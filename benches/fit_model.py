@@ -105,20 +105,53 @@ echo "noise_out = $&noise_out"
 """
 
 
-def state_networks():
-    """The capacitors and lead resistors of n1 and n2, as drawn in the core, and their wire loads, on nodes p1 and p2."""
+STATE_NETS = {"n1": "p1", "n2": "p2", "c1": "pc1", "c2": "pc2", "vss": "0"}
+PASSIVE = re.compile(r"(?i)sky130_fd_pr__(cap_mim_m3_\d|res_high_po_\w+)")
+
+
+def supplied_core(cells):
+    """The body of the first core subcircuit in the cell netlist, which ngspice also keeps."""
+    match = re.search(r"(?ims)^\.subckt\s+core\b[^\n]*\n(.*?)^\.ends", cells)
+    if not match:
+        raise BenchError("the cell netlist holds no core")
+    return re.sub(r"\n\+", " ", match.group(1))
+
+
+def state_networks(cells):
+    """The capacitors, lead resistors and wiring of n1 and n2 in the supplied core, on nodes p1 and p2.
+
+    A drawn core brings its MIM units, its lead resistors and the wiring capacitance of the
+    four state nets; a wire's other end is taken as AC ground. The wire loads between the
+    blocks come from the analog level.
+    """
     lines = []
-    for path in ("spice/core.spice", "spice/caiman_analog.spice"):
-        for line in Path(path).read_text().splitlines():
-            words = line.split()
-            if words and re.fullmatch(r"(?i)(XR[12]|XC[12]_\d+|XCP[12]_\d+|Cw_n[12])", words[0]):
-                names = {"n1": "p1", "n2": "p2", "c1": "pc1", "c2": "pc2", "vss": "0"}
-                lines.append(" ".join([words[0]] + [names.get(word, word) for word in words[1:]]))
-    if len([line for line in lines if line.upper().startswith("XR")]) != 2:
-        raise BenchError("spice/core.spice: the two lead resistors not found")
+    for line in supplied_core(cells).splitlines():
+        words = line.split()
+        if len(words) < 4 or not set(words[1:3]) & set(STATE_NETS) - {"vss"}:
+            continue
+        kind = words[0][0].upper()
+        models = [k for k, word in enumerate(words) if PASSIVE.fullmatch(word)]
+        if kind == "X" and models:
+            terminals = models[0] - 1
+        elif kind == "C":
+            terminals = 2
+        else:
+            continue
+        nodes = [STATE_NETS.get(word.lower(), "0") for word in words[1:1 + terminals]]
+        if nodes[0] == nodes[1]:
+            continue
+        lines.append(" ".join([f"{kind}state_{words[0][1:]}"] + nodes + words[1 + terminals:]))
+    for line in Path("spice/caiman_analog.spice").read_text().splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"(?i)Cw_n[12]", words[0]):
+            lines.append(" ".join([words[0]] + [STATE_NETS.get(word, word) for word in words[1:]]))
+    text = "\n".join(lines)
+    resistors = [line for line in lines if "res_high_po" in line.lower()]
+    if sorted(line.split()[1:3] for line in resistors) != [["p1", "pc1"], ["p2", "pc2"]]:
+        raise BenchError("the supplied core: the two lead resistors from n1 to c1 and n2 to c2 not found")
     if len([line for line in lines if line.upper().startswith("CW_N")]) != 2:
         raise BenchError("spice/caiman_analog.spice: the wire loads of n1 and n2 not found")
-    return "\n".join(lines)
+    return text
 
 
 def with_noise_output(text):
@@ -135,7 +168,7 @@ def blocks_deck(header, cells_path, op, i0):
 .param ac_in=1 ac_cell=0 ac_b=0 ac_c=0 ac_s=0 ac_o=0 ac_p=0
 
 * state capacitors and lead resistors
-{state_networks()}
+{state_networks(cells)}
 Vp1 p1 0 dc 0 ac {{ac_p}}
 Vp2 p2 0 dc 0 ac {{ac_p}}
 Vdd vdda 0 {{vdd}}

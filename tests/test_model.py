@@ -164,13 +164,40 @@ def cell_file(tmp_path, names):
 
 def test_state_networks_hold_both_nodes_from_the_core(monkeypatch):
     monkeypatch.chdir(ROOT)
-    lines = fit_model.state_networks().splitlines()
+    lines = fit_model.state_networks((ROOT / "spice/core.spice").read_text()).splitlines()
     first = {line.split()[0].upper(): line.split()[1:3] for line in lines}
-    assert first["XR1"] == ["p1", "pc1"] and first["XR2"] == ["p2", "pc2"]
+    assert first["XSTATE_R1"] == ["p1", "pc1"] and first["XSTATE_R2"] == ["p2", "pc2"]
     assert sum(nodes == ["pc1", "0"] for nodes in first.values()) == 11
-    assert sum(nodes == ["p1", "0"] for name, nodes in first.items() if name.startswith("XCP")) == 3
+    assert sum(nodes == ["p1", "0"] for name, nodes in first.items() if name.startswith("XSTATE_CP")) == 3
     assert sum(nodes == ["pc2", "0"] for nodes in first.values()) == 5
     assert {"CW_N1", "CW_N2"} <= set(first)
+
+
+def test_state_networks_take_the_wiring_of_a_drawn_core(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    cells = """.subckt core n1 n2 vss
+X1 n1 c1 vss sky130_fd_pr__res_high_po_0p35 l=4.1
+X2 n2 c2 vss sky130_fd_pr__res_high_po_0p35 l=20.6
+X3 c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X4 vss vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X5 xgm_a_q n1 vss vss sky130_fd_pr__nfet_01v8 l=10 w=3
+C1 c1 vss 80f
+C2 n1 b_out
++ 24f
+C3 c1 c2 2f
+.ends core
+"""
+    lines = fit_model.state_networks(cells).splitlines()
+    nodes = {line.split()[0]: line.split()[1:3] for line in lines}
+    assert nodes["Xstate_3"] == ["pc1", "0"] and "Xstate_4" not in nodes and "Xstate_5" not in nodes
+    assert nodes["Cstate_1"] == ["pc1", "0"] and nodes["Cstate_2"] == ["p1", "0"] and nodes["Cstate_3"] == ["pc1", "pc2"]
+    assert "Cstate_2 p1 0 24f" in lines
+
+
+def test_state_networks_need_both_lead_resistors(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(fit_model.BenchError, match="lead resistors"):
+        fit_model.state_networks(".subckt core n1 vss\nX3 c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n.ends core\n")
 
 
 def test_metered_level_keeps_the_supplied_core_apart(tmp_path, monkeypatch):
