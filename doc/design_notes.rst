@@ -465,6 +465,45 @@ High-po resistor missing from the extraction
    res_high_po device and netgen found the cell one device short. Extraction for scratch
    LVS runs now goes in its own Magic session.
 
+The core drawn as one block
+   We first meant to put the three cells side by side in a row, which makes a strip about
+   880 µm long and, with the array and the mirror beside it, about 177,000 µm². Stacked
+   in a column with their long sides together, in one orientation, they come to
+   126,619 µm² with everything in place. Every track of a cell runs its full width, so the
+   shared bus and each cell's own nets are picked up at the track ends, and no wire has to
+   cross a cell.
+
+Metal5 enclosure of via4
+   The kit's KLayout deck wants 0.31 µm of metal5 round a via4 cut (m5.3), which Magic's
+   rules do not flag. The metal5 rows of the array stopped 0.3 µm past their collector
+   vias and now run 0.9 µm past the collector's centre.
+
+No via4 on a MIM contact
+   Magic's rules do not allow a via4 stacked on the MIM's contact. Each top plate now
+   reaches its metal5 row through a small metal4 tab beside the unit, and that tab sets the
+   array's column pitch at 33.6 µm.
+
+Collectors over the dummy column
+   In a scratch draw the metal4 collectors sat over the top plates of the dummy column,
+   which merged c1 and c2 with vss. The collectors now keep 2 µm outside the array's
+   metal3.
+
+MIM units extract with their plate overlap
+   With the core drawn, the I0 for a 100 kHz crossing rose from 4.18 to 4.83 µA at
+   typical, and the model's crossing stood 6.0% to 7.7% above the transistors' against the
+   3% row, because its capacitors came from the schematic. Magic gives each 30 × 30 µm
+   unit from the kit's generator 79.0 fF from top plate to bottom plate besides the
+   device itself, from the metal4 strap over the metal3 plate (a unit drawn alone and
+   extracted reads the same 79.0 fF), and the wires of the array and the collectors add
+   to it. c1 carries 1.18 pF of extracted capacitance, c2 0.62 pF, n1 0.57 pF and n2
+   0.34 pF, about 6% of C1 and C2, so the crossing falls by about 7% at a given I0. The
+   capm plate sits between that strap and metal3, so the overlap may be counted twice, but
+   the rows carry it as extracted. The model's node fit now takes the MIM units, the lead
+   resistors and the wiring of the four state nets from the core that signoff supplies,
+   and its crossing lands within 1.03% at typical. The ripple moved from 1.09 to 1.27 dB
+   at slow_cold, inside its margin, and the crossing at the top of the range at slow_cold,
+   85 °C fell from 120.0 to 114.1 kHz.
+
 Tools
 -----
 
@@ -510,7 +549,22 @@ Two definitions of a drawn cell
    netlist ahead of the text it adds. A deck gets only the cells it names. trim names
    sum_mirror for its copy fixture but not gm_cell, so its core holds the schematic
    gm_cell, and the ripple at typical read 0.61 dB against 0.29 dB with both cells
-   extracted (bea5f65).
+   extracted (bea5f65). Once the drawn core is listed, signoff gives its flat extraction
+   alone, and both kinds of bench simulate the same drawn cells.
+
+Neighbours of the core as cells
+   The core's bench first ran as a deck with input_mirror, replica_bias and precharge
+   listed as cells of the core's configuration. A configuration of kind analog fails every
+   row whose bench uses a cell with no layout, so both rows failed with "no layout yet"
+   although they met their limits. Those three blocks are the bench's fixture, as the
+   source and the load are, so ``benches/core.py`` now takes them from their xschem
+   netlists and the cell netlist holds the core alone.
+
+Loop margin on the schematic cell
+   With the core listed, the filter's loop row simulates the schematic gm_cell, because a
+   listed parent hides its leaves' layouts. ``signoff/gm_cell.toml`` now holds the same
+   margin on the extracted cell (55.66° at slow_cold against 45°), and the filter's row
+   reads 55.58°.
 
 Block currents
    ngspice ignores ``.probe`` on nested instances, so the analog level keeps one supply

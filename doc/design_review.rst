@@ -8,7 +8,7 @@ plan added S1 and S2. The first cut was then run at every corner and read again,
 gave C1 to C9, and the revision of the plan that followed was reviewed once more (T1 to
 T5). The plan's second revision was read once (V1 to V5). The corner-closed circuit was
 also run and read again, which gave the findings U1 to U5 and U9 on the cell's voltage
-budget, kept here with the fix that the circuit carries. Where a finding is not yet
+budget, and U8 on the core's wiring, kept here with the fix that the circuit carries. Where a finding is not yet
 covered in full, the table says what is missing, and the item stands in
 ``signoff/pending``.
 
@@ -328,6 +328,20 @@ covered in full, the table says what is missing, and the item stands in
        the ripple at 12 points at every corner and both temperatures; the ripple passes
        1.5 dB near the ends of the range, which the sweep records.
      - ``make range-sweep`` (``runs/range_sweep.txt``); ``states`` at 10 µA, −40 °C.
+   * - U8
+     - The core's wiring was only estimated: 20 fF on b_out and c_out and nothing on n1,
+       n2, io_a to io_c or the bias lines. C1, C2 and their lead resistors sat outside the
+       core, so no drawing held them and nothing matched the ratio that sets Q.
+     - medium
+     - The core is drawn as one block (``layout/core.tcl``): the three cells in one column
+       on one bus, sum_mirror, and C1 and C2 interleaved about the centre of one MIM array
+       with a ring of dummies, with the lead resistors beside it. C1, C2 and the lead
+       resistors moved into the core's schematic, and the core's estimates are gone. Every
+       row of the filter simulates the core's extraction. The extracted capacitance of the
+       state nets, about 6% of C1 and C2, moved the I0 of the 100 kHz crossing by 16%, and
+       the model's node fit now reads it from the extracted core.
+     - ``signoff/core.toml`` (DRC in both decks, LVS, the core's ripple row, and the fault
+       of one MIM unit moved from C1 to C2); every row of ``signoff/caiman_phase.toml``.
    * - U9
      - ``xschem/replica_bias.sch`` was typed out by a script, so an edit in xschem
        would be lost at the next build.

@@ -175,13 +175,15 @@ form one metal3 sheet on vss. The lead resistors R1 and R2 stand between the cel
 the collectors.
 
 Each drawn cell has its own configuration of kind analog (`signoff/gm_cell.toml`,
-`signoff/sum_mirror.toml`), which runs DRC in the kit's KLayout deck and in Magic, LVS
-against the xschem netlist, and one row on the extracted cell. `signoff/core.toml` judges
-the drawn core against `spice/core.spice` in the same way. `signoff/caiman_phase.toml`
-simulates both extractions (capacitance only) inside the whole circuit in every row. The
-wire-load estimates have left both cells' schematics, and the estimates between the cells
-stay in `spice/caiman_analog.spice`, because the whole circuit still simulates the core
-from its schematic.
+`signoff/sum_mirror.toml`, `signoff/core.toml`), which runs DRC in the kit's KLayout deck
+and in Magic, LVS against its schematic, and rows on the extracted cell. The core's rows
+drive it through the schematics of the input mirror, the replica and the precharge, with
+the pick-off source and the demodulator's diode, as the macro does. `signoff/caiman_phase.toml`
+lists the drawn core, so every row simulates its flat extraction (capacitance only) inside
+the whole circuit, and a listed parent hides its leaves' own layouts there. The leaves'
+rows (the cell's linearity and loop margin, the copy ratio) stay on their own extractions.
+The wire-load estimates have left the core, and only the wires from the core to the input
+mirror, the replica and the precharge stay estimates in `spice/caiman_analog.spice`.
 
 ![gm_cell](doc/gm_cell_layout.png)
 
