@@ -14,8 +14,9 @@ corner. PD powers the macro down, and a small sequencer on CLK brings it back up
 raises READY once the output can be used.
 
 Every figure below names the run that made it. Figures marked *transistors* come from the
-whole circuit in ngspice with ``gm_cell`` and ``sum_mirror`` from their extracted layouts
-(capacitance only) and the other blocks from their schematics. Figures marked *model* come
+whole circuit in ngspice with the core (the three cells, sum_mirror, C1 and C2 with their
+lead resistors) from its extracted layout (capacitance only) and the other blocks from
+their schematics. Figures marked *model* come
 from the Python model in ``model/``, whose parameters are fitted to block simulations at
 the same corner.
 
@@ -56,10 +57,10 @@ Rows with a temperature range are also run at −40 °C and 85 °C at every corn
 Performance
 -----------
 
-Run: the clean-clone CI run of commit bea5f65 (``signoff run`` of
-``signoff/caiman_phase.toml``). The plots come from the same run. The clean-clone CI run
-of ba12a6a gave the same figures, and its table is kept in
-``runs/signoff_caiman_phase.md``. Worst is the worst corner against the limit.
+Run: the clean-clone CI run of commit 9c36f5c (``signoff run`` of
+``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
+from the same run, and the tuning plot from ``make range-sweep`` on the same circuit.
+Worst is the worst corner against the limit.
 
 .. list-table::
    :header-rows: 1
@@ -73,37 +74,37 @@ of ba12a6a gave the same figures, and its table is kept in
    * - −180° crossing after the I0 search
      - 99.5 to 100.5 kHz
      - 99.99 kHz
-     - 99.988 kHz (slow_cold, 85 °C)
+     - 99.987 kHz (slow_cold, 85 °C)
      - transistors
      - met
    * - Tone phase at 100 kHz
      - −183° to −177°
-     - −180.07°
-     - −180.08° (fast_hot)
+     - −180.08°
+     - −180.09° (fast_hot)
      - transistors
      - met
    * - Tone gain at 100 kHz
      - ±0.5 dB
-     - −0.35 dB
+     - −0.45 dB
      -
      - transistors
      - met
    * - Group delay at the crossing, nominal I0 (ideal 4Q/ω0 = 4.46 µs)
      - none
-     - 4.37 µs
-     - 3.90 µs to 4.50 µs (crossings of 109.8 and 96.3 kHz)
+     - 4.57 µs
+     - 4.06 µs to 4.72 µs (crossings of 105.0 and 91.4 kHz)
      - model
      -
    * - Crossing at the lowest I0
      - ≤ 70 kHz
-     - 58.9 kHz (−40 °C)
-     - 66.85 kHz (fast_hot, −40 °C)
+     - 55.5 kHz (−40 °C)
+     - 62.6 kHz (fast_hot, −40 °C)
      - transistors
      - met
    * - Crossing at the highest I0
      - ≥ 140 kHz
-     - 209.6 kHz (−40 °C), 137.9 kHz (85 °C)
-     - 120.0 kHz (slow_cold, 85 °C)
+     - 198.2 kHz (−40 °C), 130.3 kHz (85 °C)
+     - 114.1 kHz (slow_cold, 85 °C)
      - transistors
      - **not met**
    * - Declared I0 span
@@ -114,62 +115,62 @@ of ba12a6a gave the same figures, and its table is kept in
      - met
    * - Magnitude ripple, 1 kHz to 1 MHz
      - ≤ 1.5 dB
-     - 0.29 dB
-     - 1.09 dB (slow_cold)
+     - 0.46 dB
+     - 1.27 dB (slow_cold)
      - transistors
      - met
    * - THD, 4 µA peak at 50 kHz
      - ≤ −40 dB
-     - −44.0 dB
-     - −42.3 dB (fast_hot)
+     - −44.3 dB
+     - −42.7 dB (fast_hot)
      - transistors
      - met
    * - THD, 4 µA peak at 100 kHz, in the wake-up run
      - none (goal −40 dB)
-     - −37.5 dB
-     - −35.4 dB (fast_hot)
+     - −37.6 dB
+     - −35.6 dB (fast_hot)
      - transistors
      - recorded
    * - Crossing spread, σ/mean of 30 samples
      - ≤ 0.01333
-     - 0.0116
+     - 0.0098
      -
      - transistors
      - met
    * - Output offset σ (stretch)
      - ≤ 50 nA
-     - 1.29 µA
+     - 1.13 µA
      -
      - transistors
      - not met
    * - Output DC against the 10 µA input bias
      - none
-     - +1.16 %
-     - −1.39 % to +3.56 % (every corner, −40 °C to 85 °C)
+     - +0.99 %
+     - −1.76 % to +3.41 % (every corner, −40 °C to 85 °C)
      - transistors
      -
    * - Output noise, 1 kHz to 1 MHz
      - none
-     - 63.1 nA rms
-     - 65.7 nA rms (fast_hot)
+     - 62.8 nA rms
+     - 65.3 nA rms (fast_hot)
      - transistors (.noise)
      - estimate
    * - Dynamic range (stretch)
      - ≥ 50 dB
-     - 39.05 dB
-     - 38.7 dB (fast_hot)
+     - 39.09 dB
+     - 38.76 dB (fast_hot)
      - model and .noise
      - estimate, not met
    * - Model against transistors, crossing
      - ≤ 3 %
-     - 0.30 %
-     - 0.30 % (typical)
+     - 1.03 %
+     - 1.10 % (fast_hot)
      - model
      - met
    * - Output settled to 1 % from PD falling, on the whole waveform
      - ≤ 30 µs
-     - 12.34 µs
-     - 12.83 µs (slow_cold)
+     - 12.38 µs
+     - 14.42 µs (fast_hot)
      - transistors
      - met
    * - READY from PD falling
@@ -180,44 +181,44 @@ of ba12a6a gave the same figures, and its table is kept in
      - met
    * - READY minus the settle time
      - ≥ 0 µs
-     - 10.91 µs
-     - 10.42 µs (slow_cold)
+     - 10.87 µs
+     - 8.83 µs (fast_hot)
      - transistors
      - met
    * - Output peak from PD falling
      - none
-     - 13.3 µA
-     - 36.0 µA (slow_cold)
+     - 21.7 µA
+     - 36.1 µA (slow_cold)
      - transistors
      -
    * - Settled after a power-up from zero
      - ≤ 30 µs
-     - 12.31 µs
-     - 17.62 µs (slow_cold)
+     - 12.26 µs
+     - 17.53 µs (slow_cold)
      - transistors
      - met
    * - Tone phase after that power-up
      - −183° to −177°
-     - −180.04°
-     - −179.91° (slow_cold)
+     - −180.05°
+     - −179.93° (slow_cold)
      - transistors
      - met
    * - Least loop phase margin
      - ≥ 45°
      - 55.7°
-     - 55.7° (slow_cold)
+     - 55.6° (slow_cold)
      - transistors
      - met
    * - Active power, both supplies
      - ≤ 400 µW
-     - 327.2 µW
+     - 344.8 µW
      -
      - transistors
      - met
    * - Analog power-down current, fast_hot
      - ≤ 200 nA
      -
-     - 172.4 nA
+     - 172.5 nA
      - transistors
      - met
    * - Sequencer leakage in power-down
@@ -258,8 +259,8 @@ Phase and magnitude
 The transistor curves are the analog level's own AC response at the nominal I0, taken by
 the model bench at each corner. The dotted lines are the model at the same corner and I0.
 The crossing sits slightly off 100 kHz here because the I0 search is not part of this
-bench. The magnitude rises by about 0.4 dB near 250 kHz at fast_hot and dips by about
-1.2 dB near 200 kHz at slow_cold. Both come from the cells' excess phase, which the lead
+bench. The magnitude rises by about 0.3 dB near 300 kHz at fast_hot and dips by about
+1.3 dB near 200 kHz at slow_cold. Both come from the cells' excess phase, which the lead
 resistors in series with C1 and C2 only partly cancel.
 
 Tuning law
@@ -271,14 +272,14 @@ The crossing follows sqrt(I0) at −40 °C and falls behind it at 85 °C, where 
 with I0 to the power 0.42. The dotted lines are the model at each corner's own
 temperature. The points are the transistors at 12 values of I0 across the declared range,
 at every corner and both temperature ends, each reached by continuation in I0 from a
-converged operating point (``make range-sweep``, ``runs/range_sweep.txt``, drawn cells
+converged operating point (``make range-sweep``, ``runs/range_sweep.txt``, drawn core
 extracted). The filter crosses −180° at every point. At 85 °C the top of the range gives
-120.0 kHz at slow_cold and 137.9 kHz at typical, so the 140 kHz limit is not met there.
+114.1 kHz at slow_cold and 130.3 kHz at typical, so the 140 kHz limit is not met there.
 The cell's voltage budget shows why: at ss, 85 °C and 1.7 V the stack from the q sink
 through the state to the cascodes into node 2 takes about 1.77 V at the top of the range
 (``runs/voltage_budget.txt``, ``runs/tune_high.txt``). The ripple also passes 1.5 dB at
-the top of the range at 85 °C (up to 2.85 dB at fast_hot) and at slow_cold, −40 °C from
-7.9 µA up (1.65 dB at most), while it stays within 1.09 dB at every corner's 100 kHz I0.
+the top of the range at 85 °C (up to 2.58 dB at fast_hot) and at slow_cold, −40 °C from
+6.2 µA up (1.84 dB at most), while it stays within 1.27 dB at every corner's 100 kHz I0.
 
 Wake-up
 -------
@@ -291,16 +292,16 @@ later (5.25 µs after PD on a clock that rises a quarter of a cycle after PD's e
 raises READY 22 cycles after the synchroniser (23.25 µs after PD). The settle time is the
 time after which IOUT stays, at every instant, within 1 % of its mean around its own
 periodic steady state, fitted over the last three periods of the same run as a mean and
-five harmonics of the tone. IOUT settled 12.34 µs after PD at typical, 12.83 µs at
-slow_cold and 11.87 µs at fast_hot, so READY rose 10.42 µs or more after the output had
-settled. The 100 kHz tone then read −180.07° and −0.35 dB at typical, −180.04° and
-−1.03 dB at slow_cold, and −180.08° and +0.25 dB at fast_hot, with THD of −37.5, −38.4
-and −35.4 dB.
+five harmonics of the tone. IOUT settled 12.38 µs after PD at typical, 12.93 µs at
+slow_cold and 14.42 µs at fast_hot, so READY rose 8.83 µs or more after the output had
+settled. The 100 kHz tone then read −180.08° and −0.45 dB at typical, −180.05° and
+−1.15 dB at slow_cold, and −180.09° and +0.16 dB at fast_hot, with THD of −37.6, −38.5
+and −35.6 dB.
 
 Before it settles, IOUT overshoots in the first 4 µs after PD, while GM_c starts against
-I_T: it peaked at 13.3 µA at typical, 36.0 µA at slow_cold and 21.0 µA at fast_hot. The
-demodulator's input device sees up to about 3.6 times its 10 µA bias before READY, so it
-must not use IOUT until READY is high.
+I_T: it peaked at 21.7 µA at typical, 36.1 µA at slow_cold and 29.9 µA at fast_hot, and
+its least value was −0.44 µA. The demodulator's input device sees up to about 3.6 times
+its 10 µA bias before READY, so it must not use IOUT until READY is high.
 
 Noise and dynamic range
 -----------------------
@@ -310,7 +311,7 @@ integrated from 1 kHz to 1 MHz. Both lead resistors show their own noise in that
 dynamic range sets that noise against the largest tone whose THD meets −40 dB on the
 model. The model holds the cells' fitted curvature but not the mirrors', so it meets the
 limit up to the 8 µA end of its search, while the transistors meet it at 4 µA with
-2.3 dB to spare at fast_hot. For the 4 µA tone the estimate is 33 dB. Both figures are
+2.7 dB to spare at fast_hot. For the 4 µA tone the estimate is 33 dB. Both figures are
 estimates and miss the 50 dB stretch row.
 
 Model
@@ -327,15 +328,16 @@ first-order lag on each path for the cells' and mirrors' delay. The bench ``mode
 (``benches/fit_model.py``) fits β and V_T of each cell, the gains w, a, b, c, c_s and o,
 the node conductances and the capacitors with their lead resistors, all from block
 simulations at the corner. It then compares the model's crossing with the analog level's
-own at the same I0. At typical it reads β = 29.2 µA/V² and V_T = 0.693 V for all three
-cells, w = 0.2473, a = 0.4947 and o = 2.003.
+own at the same I0. At typical it reads β = 29.1 µA/V² and V_T = 0.693 V for all three
+cells, w = 0.2473, a = 0.4947 and o = 2.003. The capacitors, the lead resistors and the
+wiring of the state nets come from the extracted core.
 
 .. image:: datasheet_model.png
 
 The upper plot shows one section and a cascade of two, the fourth-order section with
 quadrature outputs that is later work. The lower plot is a long spectrum of the THD tone
 on the model, 256 periods of the 4 µA, 50 kHz tone, which would take hours on the
-transistors. The model reads −60.5 dB there against −44.0 dB on the transistors, because
+transistors. The model reads −61.4 dB there against −44.3 dB on the transistors, because
 it holds the cells' fitted static curvature but neither the mirrors' distortion nor the
 cells' own dynamic second harmonic, so its spectra show the cells' static share of the THD
 only.
@@ -344,21 +346,28 @@ Area
 ----
 
 ==================================  ==============================================
-``gm_cell``, drawn                  18,898 µm², three instances
-``sum_mirror``, drawn               7,518 µm²
-Drawn core (three cells and sum)    64,212 µm² of cells, not yet assembled
-State capacitors                    20 cap_mim_m3_1 units of 30 × 30 µm (18,000 µm²
-                                    of MIM), not yet drawn
+``gm_cell``, drawn                  18,898 µm², three instances in the core
+``sum_mirror``, drawn               7,518 µm², in the core
+Core, drawn                         126,619 µm² (625.9 × 202.3 µm): the three cells,
+                                    sum_mirror, C1 and C2 as 20 cap_mim_m3_1 units
+                                    of 30 × 30 µm in a ring of 22 dummies, and the
+                                    lead resistors
 wake_seq, routed                    867 µm² core (54 cells and 80 fill)
-Whole macro                         not yet drawn; the parts above add to about
-                                    83,100 µm² before the bias, input mirror,
-                                    precharge and wiring
+Whole macro                         not yet drawn; the core and the sequencer add
+                                    to about 127,500 µm² before the bias, input
+                                    mirror, precharge and wiring
 ==================================  ==============================================
+
+.. image:: core_layout.png
+
+The core stacks the three cells in one column, with sum_mirror at their lower left and
+the capacitor array at their right. C2's six units sit about the centre of the array, so
+the ratio C2/C1 that sets Q tracks a gradient across it.
 
 Mismatch
 --------
 
 Over 30 fixed-seed samples at typical the crossing at a fixed I0 spreads by σ/mean of
-0.0116, so the 3σ spread is 3.5 % against 4 %. The output DC offset σ is 1.29 µA, which
+0.0098, so the 3σ spread is 2.9 % against 4 %. The output DC offset σ is 1.13 µA, which
 misses the 50 nA stretch row because the loop devices are 30 µm² to keep the cells' delay
 down.
