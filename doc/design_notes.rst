@@ -207,6 +207,18 @@ Search in the second state
    the tone at −177.2°. The cells' fix (see "No operating point at slow_cold") removed
    that state.
 
+Band-pass centre off the crossing
+   The core's own bench (``benches/core.sp``, ``signoff sim signoff/core.toml core
+   --schematic``) searches I0 for the 100 kHz crossing and then reads the band-pass state
+   v(n2) against the input current. Node 2 takes its copy of the input through a sink, so
+   the phase runs from −90° well below f0 towards −270° above it, and the centre is −180°.
+   It lies at 106.2 kHz at typical, 105.2 kHz at slow_cold and 107.2 kHz at fast_hot,
+   against the row's 98 to 102 kHz. R2·C2 gives v(n2) 4.2° of lead over the centre at
+   100 kHz, and the delays of GM_c (97 ns) and of its sum copies (23 ns) take it back, so
+   the current that the sum subtracts is centred on the crossing while the node voltage
+   is not. The plate of C2 behind R2 centres at 96.5 kHz, and the peak of |v(n2)| lies at
+   97.9 to 103.4 kHz. The row stands in ``signoff/pending``.
+
 The cell's voltage budget
 -------------------------
 
@@ -453,6 +465,45 @@ High-po resistor missing from the extraction
    res_high_po device and netgen found the cell one device short. Extraction for scratch
    LVS runs now goes in its own Magic session.
 
+The core drawn as one block
+   We first meant to put the three cells side by side in a row, which makes a strip about
+   880 µm long and, with the array and the mirror beside it, about 177,000 µm². Stacked
+   in a column with their long sides together, in one orientation, they come to
+   126,619 µm² with everything in place. Every track of a cell runs its full width, so the
+   shared bus and each cell's own nets are picked up at the track ends, and no wire has to
+   cross a cell.
+
+Metal5 enclosure of via4
+   The kit's KLayout deck wants 0.31 µm of metal5 round a via4 cut (m5.3), which Magic's
+   rules do not flag. The metal5 rows of the array stopped 0.3 µm past their collector
+   vias and now run 0.9 µm past the collector's centre.
+
+No via4 on a MIM contact
+   Magic's rules do not allow a via4 stacked on the MIM's contact. Each top plate now
+   reaches its metal5 row through a small metal4 tab beside the unit, and that tab sets the
+   array's column pitch at 33.6 µm.
+
+Collectors over the dummy column
+   In a scratch draw the metal4 collectors sat over the top plates of the dummy column,
+   which merged c1 and c2 with vss. The collectors now keep 2 µm outside the array's
+   metal3.
+
+MIM units extract with their plate overlap
+   With the core drawn, the I0 for a 100 kHz crossing rose from 4.18 to 4.83 µA at
+   typical, and the model's crossing stood 6.0% to 7.7% above the transistors' against the
+   3% row, because its capacitors came from the schematic. Magic gives each 30 × 30 µm
+   unit from the kit's generator 79.0 fF from top plate to bottom plate besides the
+   device itself, from the metal4 strap over the metal3 plate (a unit drawn alone and
+   extracted reads the same 79.0 fF), and the wires of the array and the collectors add
+   to it. c1 carries 1.18 pF of extracted capacitance, c2 0.62 pF, n1 0.57 pF and n2
+   0.34 pF, about 6% of C1 and C2, so the crossing falls by about 7% at a given I0. The
+   capm plate sits between that strap and metal3, so the overlap may be counted twice, but
+   the rows carry it as extracted. The model's node fit now takes the MIM units, the lead
+   resistors and the wiring of the four state nets from the core that signoff supplies,
+   and its crossing lands within 1.03% at typical. The ripple moved from 1.09 to 1.27 dB
+   at slow_cold, inside its margin, and the crossing at the top of the range at slow_cold,
+   85 °C fell from 120.0 to 114.1 kHz.
+
 Tools
 -----
 
@@ -488,6 +539,32 @@ Search copy in the transient
    gives its figures. Run alone at typical, the wake transient of bbd1415 took 30,317
    timepoints and 576 s; the new wake run takes 17,310 timepoints (4,391 of them rejected)
    and 182 s, with no warning (``runs/wake_rusage.txt``).
+
+Two definitions of a drawn cell
+   With the core listed as a cell, signoff's netlist holds the core's schematic with
+   schematic copies of gm_cell and sum_mirror. A command bench that lists gm_cell and
+   sum_mirror too gets their extractions ahead of those copies, and ngspice keeps the
+   first definition of a subcircuit and ignores the others with a warning. The command
+   benches therefore simulate the drawn cells inside the core, and each keeps the cell
+   netlist ahead of the text it adds. A deck gets only the cells it names. trim names
+   sum_mirror for its copy fixture but not gm_cell, so its core holds the schematic
+   gm_cell, and the ripple at typical read 0.61 dB against 0.29 dB with both cells
+   extracted (bea5f65). Once the drawn core is listed, signoff gives its flat extraction
+   alone, and both kinds of bench simulate the same drawn cells.
+
+Neighbours of the core as cells
+   The core's bench first ran as a deck with input_mirror, replica_bias and precharge
+   listed as cells of the core's configuration. A configuration of kind analog fails every
+   row whose bench uses a cell with no layout, so both rows failed with "no layout yet"
+   although they met their limits. Those three blocks are the bench's fixture, as the
+   source and the load are, so ``benches/core.py`` now takes them from their xschem
+   netlists and the cell netlist holds the core alone.
+
+Loop margin on the schematic cell
+   With the core listed, the filter's loop row simulates the schematic gm_cell, because a
+   listed parent hides its leaves' layouts. ``signoff/gm_cell.toml`` now holds the same
+   margin on the extracted cell (55.66° at slow_cold against 45°), and the filter's row
+   reads 55.58°.
 
 Block currents
    ngspice ignores ``.probe`` on nested instances, so the analog level keeps one supply
@@ -636,6 +713,15 @@ pick-off source, ``sum_mirror`` driven at its ports with the cells' currents, th
 each state node at 100 kHz, and the kit's capacitors and lead resistors on their own. The
 model's crossing then lands within 0.10 % to 0.35 % of the analog level's own (clean-clone
 CI run of 624ecdf).
+
+The crossing that the model is judged against, and the output noise of the range
+estimate, come from the analog level on the core as signoff supplies it. A drawn core is
+extracted flat, with no subcircuit boundary to put meters on b_out and c_out, so the
+fixtures start from the operating point of a copy of ``spice/core.spice`` with meters
+(``core_metered``), on the same cells. The lead resistors' noise is read on that copy too,
+and the state nodes and lead branches of the node fit come from ``spice/core.spice``. The
+bench prints ``state_shift_mv``, the largest difference of n1 and n2 between the two
+levels, which reads 0 while the core is its schematic.
 
 Forced state nodes that found no operating point
    Our first node fit forced n1 and n2 with sources while every cell read its own held

@@ -1,5 +1,7 @@
 """Model of the all-pass section: analytic responses, fits and garbled simulator output."""
 import math
+import re
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,7 +12,10 @@ from model import fit
 from model import section as sec
 from model.ngspice import OutputError, read_figures, read_table
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+import fit_model  # noqa: E402
 
 
 # analytic all-pass
@@ -148,3 +153,63 @@ def test_figures_must_appear_once_as_numbers():
     for text in ("op_v1 = 1.08\nop_v1 = 1.09\n", "op_v2 = 1.0\n", "op_v1 = nan\n", "op_v1 = 1.0.0\n"):
         with pytest.raises(OutputError):
             read_figures(text, ["v1"], prefix="op_")
+
+
+# the bench's netlists
+def cell_file(tmp_path, names):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core a b\n.ends core\n" + "".join(f".subckt {name} a b\n.ends {name}\n" for name in names))
+    return path
+
+
+def test_state_networks_hold_both_nodes_from_the_core(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = fit_model.state_networks((ROOT / "spice/core.spice").read_text()).splitlines()
+    first = {line.split()[0].upper(): line.split()[1:3] for line in lines}
+    assert first["XSTATE_R1"] == ["p1", "pc1"] and first["XSTATE_R2"] == ["p2", "pc2"]
+    assert sum(nodes == ["pc1", "0"] for nodes in first.values()) == 11
+    assert sum(nodes == ["p1", "0"] for name, nodes in first.items() if name.startswith("XSTATE_CP")) == 3
+    assert sum(nodes == ["pc2", "0"] for nodes in first.values()) == 5
+    assert {"CW_N1", "CW_N2"} <= set(first)
+
+
+def test_state_networks_take_the_wiring_of_a_drawn_core(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    cells = """.subckt core n1 n2 vss
+X1 n1 c1 vss sky130_fd_pr__res_high_po_0p35 l=4.1
+X2 n2 c2 vss sky130_fd_pr__res_high_po_0p35 l=20.6
+X3 c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X4 vss vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X5 xgm_a_q n1 vss vss sky130_fd_pr__nfet_01v8 l=10 w=3
+C1 c1 vss 80f
+C2 n1 b_out
++ 24f
+C3 c1 c2 2f
+.ends core
+"""
+    lines = fit_model.state_networks(cells).splitlines()
+    nodes = {line.split()[0]: line.split()[1:3] for line in lines}
+    assert nodes["Xstate_3"] == ["pc1", "0"] and "Xstate_4" not in nodes and "Xstate_5" not in nodes
+    assert nodes["Cstate_1"] == ["pc1", "0"] and nodes["Cstate_2"] == ["p1", "0"] and nodes["Cstate_3"] == ["pc1", "pc2"]
+    assert "Cstate_2 p1 0 24f" in lines
+
+
+def test_state_networks_need_both_lead_resistors(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(fit_model.BenchError, match="lead resistors"):
+        fit_model.state_networks(".subckt core n1 vss\nX3 c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n.ends core\n")
+
+
+def test_metered_level_keeps_the_supplied_core_apart(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = fit_model.metered(cell_file(tmp_path, ["gm_cell", "sum_mirror", "input_mirror", "replica_bias", "precharge"]))
+    assert len(re.findall(r"(?im)^\.subckt core\b", text)) == 1
+    assert re.search(r"(?im)^Xcore .* core_metered$", text)
+    for meter in ("Vmeter_b", "Vmeter_c", "Vmeter_ia", "Vmeter_ib", "Vmeter_ic", "Vmeter_in", "Vmeter_t"):
+        assert len(re.findall(rf"(?m)^{meter} ", text)) == 1
+
+
+def test_metered_level_needs_the_core_blocks(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(fit_model.BenchError, match="gm_cell, sum_mirror"):
+        fit_model.metered(cell_file(tmp_path, ["input_mirror", "replica_bias", "precharge"]))
