@@ -208,16 +208,17 @@ Search in the second state
    that state.
 
 Band-pass centre off the crossing
-   The core's own bench (``benches/core.sp``, ``signoff sim signoff/core.toml core
-   --schematic``) searches I0 for the 100 kHz crossing and then reads the band-pass state
-   v(n2) against the input current. Node 2 takes its copy of the input through a sink, so
-   the phase runs from −90° well below f0 towards −270° above it, and the centre is −180°.
-   It lies at 106.2 kHz at typical, 105.2 kHz at slow_cold and 107.2 kHz at fast_hot,
-   against the row's 98 to 102 kHz. R2·C2 gives v(n2) 4.2° of lead over the centre at
-   100 kHz, and the delays of GM_c (97 ns) and of its sum copies (23 ns) take it back, so
-   the current that the sum subtracts is centred on the crossing while the node voltage
-   is not. The plate of C2 behind R2 centres at 96.5 kHz, and the peak of |v(n2)| lies at
-   97.9 to 103.4 kHz. The row stands in ``signoff/pending``.
+   The core's own bench (``benches/core.py`` over ``benches/core.sp``) searches I0 for
+   the 100 kHz crossing and then reads the band-pass state v(n2) against the input
+   current. Node 2 takes its copy of the input through a sink, so the phase runs from −90°
+   well below f0 towards −270° above it, and the centre is −180°. With the drawn core it
+   lies at 107.2 kHz at typical, 106.1 kHz at slow_cold and 108.3 kHz at fast_hot, against
+   the row's 98 to 102 kHz, while the plate of C2 behind R2 centres at 96.5 kHz on the
+   schematics. The delays of GM_c (97 ns) and of its sum copies (23 ns) put the output's
+   crossing below the centre, but at the all-pass's group delay of 4.5 µs they account for
+   about 2.7% of it, and R2 shortened from 20.6 to 16 µm (see "R2 for the drawn core")
+   moved the centre by 0.1 kHz only. The rest is not explained yet. The row stands in
+   ``signoff/pending``, and the core's ripple row holds.
 
 The cell's voltage budget
 -------------------------
@@ -503,6 +504,16 @@ MIM units extract with their plate overlap
    and its crossing lands within 1.03% at typical. The ripple moved from 1.09 to 1.27 dB
    at slow_cold, inside its margin, and the crossing at the top of the range at slow_cold,
    85 °C fell from 120.0 to 114.1 kHz.
+
+R2 for the drawn core
+   With the core extracted the ripple at slow_cold rose from 1.09 to 1.27 dB, against the
+   goal of 1.2 dB. n2 now carries 0.34 pF of wiring ahead of R2, where the estimate had put
+   50 fF, and that capacitance takes part of the lead that R2·C2 gives. A longer R2 made
+   it worse (1.69 dB at 24 µm), and a shorter one better: 0.82 dB at 17 µm, 0.84 dB at
+   15 µm, where fast_hot takes over. R2 is now 16 µm, and the ripple reads 0.16, 0.70 and
+   0.74 dB at typical, slow_cold and fast_hot and 0.83 dB at most at the crossings of the
+   specification's ranges, with THD at −44.2, −43.3 and −42.5 dB (scratch runs of the trim,
+   thd and crossings benches on the drawn core).
 
 Tools
 -----
