@@ -57,7 +57,7 @@ Rows with a temperature range are also run at −40 °C and 85 °C at every corn
 Performance
 -----------
 
-Run: the clean-clone CI run of commit 9c36f5c (``signoff run`` of
+Run: the clean-clone CI run of commit 31142c2 (``signoff run`` of
 ``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
 from the same run, and the tuning plot from ``make range-sweep`` on the same circuit.
 Worst is the worst corner against the limit.
@@ -85,14 +85,14 @@ Worst is the worst corner against the limit.
      - met
    * - Tone gain at 100 kHz
      - ±0.5 dB
-     - −0.45 dB
+     - −0.21 dB
      -
      - transistors
      - met
    * - Group delay at the crossing, nominal I0 (ideal 4Q/ω0 = 4.46 µs)
      - none
-     - 4.57 µs
-     - 4.06 µs to 4.72 µs (crossings of 105.0 and 91.4 kHz)
+     - 4.60 µs
+     - 4.11 µs to 4.75 µs (crossings of 104.6 and 91.2 kHz)
      - model
      -
    * - Crossing at the lowest I0
@@ -103,8 +103,8 @@ Worst is the worst corner against the limit.
      - met
    * - Crossing at the highest I0
      - ≥ 140 kHz
-     - 198.2 kHz (−40 °C), 130.3 kHz (85 °C)
-     - 114.1 kHz (slow_cold, 85 °C)
+     - 197.2 kHz (−40 °C), 130.0 kHz (85 °C)
+     - 113.7 kHz (slow_cold, 85 °C)
      - transistors
      - **not met**
    * - Declared I0 span
@@ -115,31 +115,31 @@ Worst is the worst corner against the limit.
      - met
    * - Magnitude ripple, 1 kHz to 1 MHz
      - ≤ 1.5 dB
-     - 0.46 dB
-     - 1.27 dB (slow_cold)
+     - 0.16 dB
+     - 0.74 dB (fast_hot)
      - transistors
      - met
    * - THD, 4 µA peak at 50 kHz
      - ≤ −40 dB
-     - −44.3 dB
-     - −42.7 dB (fast_hot)
+     - −44.2 dB
+     - −42.5 dB (fast_hot)
      - transistors
      - met
    * - THD, 4 µA peak at 100 kHz, in the wake-up run
      - none (goal −40 dB)
-     - −37.6 dB
-     - −35.6 dB (fast_hot)
+     - −37.3 dB
+     - −35.3 dB (fast_hot)
      - transistors
      - recorded
    * - Crossing spread, σ/mean of 30 samples
      - ≤ 0.01333
-     - 0.0098
+     - 0.0095
      -
      - transistors
      - met
    * - Output offset σ (stretch)
      - ≤ 50 nA
-     - 1.13 µA
+     - 1.05 µA
      -
      - transistors
      - not met
@@ -151,26 +151,26 @@ Worst is the worst corner against the limit.
      -
    * - Output noise, 1 kHz to 1 MHz
      - none
-     - 62.8 nA rms
-     - 65.3 nA rms (fast_hot)
+     - 63.2 nA rms
+     - 65.6 nA rms (fast_hot)
      - transistors (.noise)
      - estimate
    * - Dynamic range (stretch)
      - ≥ 50 dB
-     - 39.09 dB
-     - 38.76 dB (fast_hot)
+     - 39.04 dB
+     - 38.71 dB (fast_hot)
      - model and .noise
      - estimate, not met
    * - Model against transistors, crossing
      - ≤ 3 %
-     - 1.03 %
-     - 1.10 % (fast_hot)
+     - 0.95 %
+     - 1.02 % (fast_hot)
      - model
      - met
    * - Output settled to 1 % from PD falling, on the whole waveform
      - ≤ 30 µs
-     - 12.38 µs
-     - 14.42 µs (fast_hot)
+     - 12.22 µs
+     - 14.44 µs (fast_hot)
      - transistors
      - met
    * - READY from PD falling
@@ -181,20 +181,20 @@ Worst is the worst corner against the limit.
      - met
    * - READY minus the settle time
      - ≥ 0 µs
-     - 10.87 µs
-     - 8.83 µs (fast_hot)
+     - 11.03 µs
+     - 8.81 µs (fast_hot)
      - transistors
      - met
    * - Output peak from PD falling
      - none
-     - 21.7 µA
-     - 36.1 µA (slow_cold)
+     - 21.9 µA
+     - 36.0 µA (slow_cold)
      - transistors
      -
    * - Settled after a power-up from zero
      - ≤ 30 µs
-     - 12.26 µs
-     - 17.53 µs (slow_cold)
+     - 12.13 µs
+     - 17.38 µs (slow_cold)
      - transistors
      - met
    * - Tone phase after that power-up
@@ -211,7 +211,7 @@ Worst is the worst corner against the limit.
      - met
    * - Active power, both supplies
      - ≤ 400 µW
-     - 344.8 µW
+     - 345.3 µW
      -
      - transistors
      - met
@@ -259,8 +259,8 @@ Phase and magnitude
 The transistor curves are the analog level's own AC response at the nominal I0, taken by
 the model bench at each corner. The dotted lines are the model at the same corner and I0.
 The crossing sits slightly off 100 kHz here because the I0 search is not part of this
-bench. The magnitude rises by about 0.3 dB near 300 kHz at fast_hot and dips by about
-1.3 dB near 200 kHz at slow_cold. Both come from the cells' excess phase, which the lead
+bench. The magnitude rises by about 0.7 dB near 250 kHz at fast_hot and dips by about
+0.7 dB near 200 kHz at slow_cold. Both come from the cells' excess phase, which the lead
 resistors in series with C1 and C2 only partly cancel.
 
 Tuning law
@@ -274,12 +274,12 @@ temperature. The points are the transistors at 12 values of I0 across the declar
 at every corner and both temperature ends, each reached by continuation in I0 from a
 converged operating point (``make range-sweep``, ``runs/range_sweep.txt``, drawn core
 extracted). The filter crosses −180° at every point. At 85 °C the top of the range gives
-114.1 kHz at slow_cold and 130.3 kHz at typical, so the 140 kHz limit is not met there.
+113.7 kHz at slow_cold and 130.0 kHz at typical, so the 140 kHz limit is not met there.
 The cell's voltage budget shows why: at ss, 85 °C and 1.7 V the stack from the q sink
 through the state to the cascodes into node 2 takes about 1.77 V at the top of the range
 (``runs/voltage_budget.txt``, ``runs/tune_high.txt``). The ripple also passes 1.5 dB at
-the top of the range at 85 °C (up to 2.58 dB at fast_hot) and at slow_cold, −40 °C from
-6.2 µA up (1.84 dB at most), while it stays within 1.27 dB at every corner's 100 kHz I0.
+the top of the range, 12.8 µA (up to 2.58 dB at fast_hot, 85 °C), while it stays within
+1.11 dB at every other point and within 0.74 dB at every corner's 100 kHz I0.
 
 Wake-up
 -------
@@ -292,14 +292,14 @@ later (5.25 µs after PD on a clock that rises a quarter of a cycle after PD's e
 raises READY 22 cycles after the synchroniser (23.25 µs after PD). The settle time is the
 time after which IOUT stays, at every instant, within 1 % of its mean around its own
 periodic steady state, fitted over the last three periods of the same run as a mean and
-five harmonics of the tone. IOUT settled 12.38 µs after PD at typical, 12.93 µs at
-slow_cold and 14.42 µs at fast_hot, so READY rose 8.83 µs or more after the output had
-settled. The 100 kHz tone then read −180.08° and −0.45 dB at typical, −180.05° and
-−1.15 dB at slow_cold, and −180.09° and +0.16 dB at fast_hot, with THD of −37.6, −38.5
-and −35.6 dB.
+five harmonics of the tone. IOUT settled 12.22 µs after PD at typical, 12.74 µs at
+slow_cold and 14.44 µs at fast_hot, so READY rose 8.81 µs or more after the output had
+settled. The 100 kHz tone then read −180.08° and −0.21 dB at typical, −180.05° and
+−0.86 dB at slow_cold, and −180.09° and +0.36 dB at fast_hot, with THD of −37.3, −38.0
+and −35.3 dB.
 
 Before it settles, IOUT overshoots in the first 4 µs after PD, while GM_c starts against
-I_T: it peaked at 21.7 µA at typical, 36.1 µA at slow_cold and 29.9 µA at fast_hot, and
+I_T: it peaked at 21.9 µA at typical, 36.0 µA at slow_cold and 29.9 µA at fast_hot, and
 its least value was −0.44 µA. The demodulator's input device sees up to about 3.6 times
 its 10 µA bias before READY, so it must not use IOUT until READY is high.
 
@@ -311,7 +311,7 @@ integrated from 1 kHz to 1 MHz. Both lead resistors show their own noise in that
 dynamic range sets that noise against the largest tone whose THD meets −40 dB on the
 model. The model holds the cells' fitted curvature but not the mirrors', so it meets the
 limit up to the 8 µA end of its search, while the transistors meet it at 4 µA with
-2.7 dB to spare at fast_hot. For the 4 µA tone the estimate is 33 dB. Both figures are
+2.5 dB to spare at fast_hot. For the 4 µA tone the estimate is 33 dB. Both figures are
 estimates and miss the 50 dB stretch row.
 
 Model
@@ -337,7 +337,7 @@ wiring of the state nets come from the extracted core.
 The upper plot shows one section and a cascade of two, the fourth-order section with
 quadrature outputs that is later work. The lower plot is a long spectrum of the THD tone
 on the model, 256 periods of the 4 µA, 50 kHz tone, which would take hours on the
-transistors. The model reads −61.4 dB there against −44.3 dB on the transistors, because
+transistors. The model reads −61.2 dB there against −44.2 dB on the transistors, because
 it holds the cells' fitted static curvature but neither the mirrors' distortion nor the
 cells' own dynamic second harmonic, so its spectra show the cells' static share of the THD
 only.
@@ -368,6 +368,6 @@ Mismatch
 --------
 
 Over 30 fixed-seed samples at typical the crossing at a fixed I0 spreads by σ/mean of
-0.0098, so the 3σ spread is 2.9 % against 4 %. The output DC offset σ is 1.13 µA, which
+0.0095, so the 3σ spread is 2.9 % against 4 %. The output DC offset σ is 1.05 µA, which
 misses the 50 nA stretch row because the loop devices are 30 µm² to keep the cells' delay
 down.

@@ -511,9 +511,9 @@ R2 for the drawn core
    50 fF, and that capacitance takes part of the lead that R2·C2 gives. A longer R2 made
    it worse (1.69 dB at 24 µm), and a shorter one better: 0.82 dB at 17 µm, 0.84 dB at
    15 µm, where fast_hot takes over. R2 is now 16 µm, and the ripple reads 0.16, 0.70 and
-   0.74 dB at typical, slow_cold and fast_hot and 0.83 dB at most at the crossings of the
-   specification's ranges, with THD at −44.2, −43.3 and −42.5 dB (scratch runs of the trim,
-   thd and crossings benches on the drawn core).
+   0.74 dB at typical, slow_cold and fast_hot, with THD at −44.2, −43.3 and −42.5 dB
+   (clean-clone CI run of 31142c2), and 0.83 dB at most at the crossings of the
+   specification's ranges (a scratch run of the crossings' trim bench on the drawn core).
 
 Tools
 -----

@@ -241,7 +241,8 @@ covered in full, the table says what is missing, and the item stands in
        state's.
      - high
      - The margins relied on are stated in the design notes: 4.5% at the bottom (66.85 kHz
-       at fast_hot, −40 °C, in the clean-clone CI run of bea5f65), and none at the top,
+       at fast_hot, −40 °C, in the clean-clone CI run of bea5f65, and 62.6 kHz with the core
+       drawn in that of 31142c2), and none at the top,
        where even an exact square law from the nominal I0 ends 1.5% short. The diode stacks are in the budget and do not
        bind. ``tune_high`` stands in ``signoff/pending`` as out of reach on that budget,
        with three attempts aimed at it.
@@ -317,8 +318,9 @@ covered in full, the table says what is missing, and the item stands in
        loop raised it at slow_cold, so CY was sized for both (W=9 rather than 4.5). The
        ripple reads 0.29, 1.09 and 0.49 dB at typical, slow_cold and fast_hot (clean-clone
        CI run of bea5f65), and 1.23 dB at most at the crossings of the specification's ranges
-       (ff with high passives, −40 °C), against the goal of 1.2 dB, which stands in
-       ``signoff/pending``.
+       (ff with high passives, −40 °C), against the goal of 1.2 dB. With the core drawn,
+       R2 was shortened to 16 µm for the wiring on n2, and the ripple reads 0.16, 0.70 and
+       0.74 dB (clean-clone CI run of 31142c2), with 0.83 dB at most at the crossings.
      - ``trim`` at every corner; ``make crossings`` (``runs/crossings.txt``).
    * - U5
      - The declared range holds points that do not work: at 10 µA at −40 °C the

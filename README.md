@@ -49,8 +49,8 @@ follows sqrt(I0).
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 9c36f5c (`.ci/run` with an
-empty HOME, exit 0 in 13 min 30 s on 8 cores), whose tables are kept in
+The figures below are from the clean-clone CI run of commit 31142c2 (`.ci/run` with an
+empty HOME, exit 0 in 12 min 35 s on 8 cores), whose tables are kept in
 `runs/signoff_caiman_phase.md`, `runs/signoff_core.md`, `runs/signoff_gm_cell.md` and
 `runs/signoff_sum_mirror.md`. The datasheet, `doc/datasheet.rst`, gives the same figures for
 an integrator. Every row of `signoff/caiman_phase.toml` simulates the whole circuit with the
@@ -65,58 +65,60 @@ stand in `signoff/pending` with their reasons and best figures.
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | crossing at the lowest I0 | ≤ 70 kHz | 55.5 kHz (−40 °C) | 62.6 kHz (fast_hot, −40 °C) | met |
-| crossing at the highest I0 | ≥ 140 kHz | 198.2 kHz (−40 °C), 130.3 kHz (85 °C) | 114.1 kHz (slow_cold, 85 °C) | open, out of reach on the cell's voltage budget (`runs/tune_high.txt`) |
+| crossing at the highest I0 | ≥ 140 kHz | 197.2 kHz (−40 °C), 130.0 kHz (85 °C) | 113.7 kHz (slow_cold, 85 °C) | open, out of reach on the cell's voltage budget (`runs/tune_high.txt`) |
 | declared I0 span | ≤ 16 | 14.4 (0.889 µA to 12.8 µA) | | met |
-| ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.46 dB | 1.27 dB (slow_cold) | met |
-| crossing spread, σ/mean of 30 samples | ≤ 0.01333 | 0.0098 | | met |
-| THD, 4 µA at 50 kHz | ≤ −40 dB | −44.3 dB | −42.7 dB (fast_hot) | met |
-| output settled from PD falling, judged on the whole waveform | ≤ 30 µs | 12.38 µs | 14.42 µs (fast_hot) | met |
+| ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.16 dB | 0.74 dB (fast_hot) | met |
+| crossing spread, σ/mean of 30 samples | ≤ 0.01333 | 0.0095 | | met |
+| THD, 4 µA at 50 kHz | ≤ −40 dB | −44.2 dB | −42.5 dB (fast_hot) | met |
+| output settled from PD falling, judged on the whole waveform | ≤ 30 µs | 12.22 µs | 14.44 µs (fast_hot) | met |
 | READY from PD falling | ≤ 30 µs | 23.25 µs | 23.25 µs | met |
-| READY minus the settle time (project row) | ≥ 0 µs | 10.87 µs | 8.83 µs (fast_hot) | met |
+| READY minus the settle time (project row) | ≥ 0 µs | 11.03 µs | 8.81 µs (fast_hot) | met |
 | power-down current, fast_hot | ≤ 200 nA | | 172.5 nA | met |
-| active power | ≤ 400 µW | 344.8 µW | | met |
+| active power | ≤ 400 µW | 345.3 µW | | met |
 | tone phase at 100 kHz | −183° to −177° | −180.08° | | met |
-| tone gain at 100 kHz | ±0.5 dB | −0.45 dB | | met |
+| tone gain at 100 kHz | ±0.5 dB | −0.21 dB | | met |
 | tone phase at every corner | −183° to −177° | −180.08° | −180.09° (fast_hot) | met |
 | crossing after the search | 99.5 to 100.5 kHz | 99.99 kHz | 99.987 kHz (slow_cold, 85 °C) | met |
 | least loop phase margin | ≥ 45° | 55.7° | 55.6° (slow_cold) | met |
-| settled after a power-up from zero | ≤ 30 µs | 12.26 µs | 17.53 µs (slow_cold) | met |
+| settled after a power-up from zero | ≤ 30 µs | 12.13 µs | 17.38 µs (slow_cold) | met |
 | tone phase after that power-up | −183° to −177° | −180.05° | −179.93° (slow_cold) | met |
 | one state at the range ends, power-up against continuation (project row) | ≤ 3 mV | 0.02 mV (85 °C) | 0.04 mV (fast_hot, 85 °C) | met |
-| output offset σ (stretch) | ≤ 50 nA | 1.13 µA | | missed |
-| model crossing against the transistors | ≤ 3% | 1.03% | 1.10% (fast_hot) | met |
-| dynamic range, estimate from the model and .noise (stretch) | ≥ 50 dB | 39.09 dB | 38.76 dB (fast_hot) | missed |
+| output offset σ (stretch) | ≤ 50 nA | 1.05 µA | | missed |
+| model crossing against the transistors | ≤ 3% | 0.95% | 1.02% (fast_hot) | met |
+| dynamic range, estimate from the model and .noise (stretch) | ≥ 50 dB | 39.04 dB | 38.71 dB (fast_hot) | missed |
 | sequencer bench failures | 0 | 0 | | met |
 | sequencer slack, slow and fast library, 5% derate | ≥ 0 ns | 0.68 ns slow, 0.20 ns fast | | met |
 | sequencer routing and DRC violations | 0 | 0 | | met |
 
 The tone's phase and gain, READY and the settle time all come from one wake-up run at each
-corner, whose transient took 219 to 245 s in that CI run. At wake-up the output overshoots
-before it settles: it peaks at 21.7 µA at typical, 36.1 µA at slow_cold and 29.9 µA at
+corner, whose transient took 190 to 198 s in that CI run. At wake-up the output overshoots
+before it settles: it peaks at 21.9 µA at typical, 36.0 µA at slow_cold and 29.9 µA at
 fast_hot and dips to −0.44 µA, so it is not held between 0 and twice its bias; that item
-stands in `signoff/pending`. The 100 kHz tone of the same run reads −37.6, −38.5 and
-−35.6 dB of THD at typical, slow_cold and fast_hot, which is recorded and gates nothing.
+stands in `signoff/pending`. The 100 kHz tone of the same run reads −37.3, −38.0 and
+−35.3 dB of THD at typical, slow_cold and fast_hot, which is recorded and gates nothing.
 With the core drawn, the extracted capacitance of the state nets (about 6% of C1 and C2)
 lowers the crossing at a given I0 by about 7%, so the I0 for 100 kHz rose from 4.18 to
-4.83 µA at typical and the top of the range at 85 °C fell further short (design notes,
-"MIM units extract with their plate overlap").
+4.85 µA at typical and the top of the range at 85 °C fell further short (design notes,
+"MIM units extract with their plate overlap"). R2 was shortened for the wiring that the
+drawn core puts on n2 (design notes, "R2 for the drawn core").
 
 The cell's voltage budget, the headroom of every device and the range sweep are records
 outside CI (`make budget`, `make headroom`, `make range-sweep`). Every device of the cells,
 the replica and the sources into n1 and n2 keeps 50 mV of V_DS − V_dsat at each corner's own
 100 kHz I0 at both temperature ends, but not at the ends of the range, and the ripple passes
-1.5 dB near the top of the range at 85 °C; both stand in `signoff/pending`.
+1.5 dB at the top of the range at 85 °C and at fast_hot, −40 °C; both stand in
+`signoff/pending`.
 
 The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
 in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −45.3 dB at typical and
 −44.1 dB at fast_hot for 0.1 V peak against −40 dB, and its loops' margin on the extracted
 cell, 55.7° at least. `sum_mirror` (7,518 µm²) holds its GM_c
 copy ratio within +0.19% to +0.24% against ±0.8%. The drawn `core` (126,619 µm²) passes DRC
-in both decks and matches `spice/core.spice` in LVS, and holds its own ripple row (1.27 dB at
-slow_cold against 1.5 dB) driven through the input mirror, the replica and the precharge.
-Its second row, the band-pass crossing read on the node voltage of node 2, reads 106.2 to
-108.4 kHz against 98 to 102 kHz, because the lead resistor R2 advances that voltage on
-purpose, so `signoff/core.toml` gives SIGNOFF OPEN with that row in `signoff/pending`. Five planted faults are [[fault]] entries and are
+in both decks and matches `spice/core.spice` in LVS, and holds its own ripple row (0.74 dB at
+fast_hot against 1.5 dB) driven through the input mirror, the replica and the precharge.
+Its second row, the band-pass crossing read on the node voltage of node 2, reads 106.1 to
+108.3 kHz against 98 to 102 kHz, and the cause is only partly known, so `signoff/core.toml`
+gives SIGNOFF OPEN with that row in `signoff/pending`. Five planted faults are [[fault]] entries and are
 caught: a drain of `sum_mirror` on the wrong net (LVS), a MIM unit of C1 drawn on C2's net in
 the core (LVS), the power-down short of the replica
 filter (power-down current), a unit of the input's copy to the sum with its gate on the

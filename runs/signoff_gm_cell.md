@@ -1,4 +1,4 @@
-# signoff run -j 8 signoff/gm_cell.toml, in the clean-clone CI run of 9c36f5c (.ci/run, empty HOME)
+# signoff run -j 8 signoff/gm_cell.toml, in the clean-clone CI run of 31142c2 (.ci/run, empty HOME)
 # verdict: SIGNOFF PASS gm_cell: 5 passed; not applicable: lef, rebuilt, goals, faults
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
