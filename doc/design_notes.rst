@@ -214,11 +214,16 @@ Band-pass centre off the crossing
    well below f0 towards −270° above it, and the centre is −180°. With the drawn core it
    lies at 107.2 kHz at typical, 106.1 kHz at slow_cold and 108.3 kHz at fast_hot, against
    the row's 98 to 102 kHz, while the plate of C2 behind R2 centres at 96.5 kHz on the
-   schematics. The delays of GM_c (97 ns) and of its sum copies (23 ns) put the output's
-   crossing below the centre, but at the all-pass's group delay of 4.5 µs they account for
-   about 2.7% of it, and R2 shortened from 20.6 to 16 µm (see "R2 for the drawn core")
-   moved the centre by 0.1 kHz only. The rest is not explained yet. The row stands in
-   ``signoff/pending``, and the core's ripple row holds.
+   schematics. The output crosses −180° where the band-pass current that the sum
+   subtracts is real, and that current reaches the sum a delay τ after v(n2), so v(n2)
+   must lead its centre by ω0·τ there. Near its centre the band-pass phase falls with a
+   slope of 2Q/ω0 (2.2 µs at 100 kHz), so the crossing sits below the node's centre by
+   about τ/(2Q/ω0). The delays of GM_c (97 ns) and of its sum copies (23 ns) give 5.4% of
+   the 7.2% read at typical, and the sum node and the output copy carry the rest. R2
+   shortened from 20.6 to 16 µm (see "R2 for the drawn core") moved the centre by 0.1 kHz
+   only, since it barely changes that slope. Any delay after node 2 puts the node's centre
+   above the crossing, so the row's premise does not hold for this circuit. The row stands
+   in ``signoff/pending``, and the core's ripple row holds.
 
 The cell's voltage budget
 -------------------------
