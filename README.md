@@ -117,8 +117,9 @@ copy ratio within +0.19% to +0.24% against ±0.8%. The drawn `core` (126,619 µm
 in both decks and matches `spice/core.spice` in LVS, and holds its own ripple row (0.74 dB at
 fast_hot against 1.5 dB) driven through the input mirror, the replica and the precharge.
 Its second row, the band-pass crossing read on the node voltage of node 2, reads 106.1 to
-108.3 kHz against 98 to 102 kHz, and the cause is only partly known, so `signoff/core.toml`
-gives SIGNOFF OPEN with that row in `signoff/pending`. Five planted faults are [[fault]] entries and are
+108.3 kHz against 98 to 102 kHz, because the delay from node 2 to the output puts the
+node's centre above the output's crossing, so `signoff/core.toml` gives SIGNOFF OPEN with
+that row in `signoff/pending`. Five planted faults are [[fault]] entries and are
 caught: a drain of `sum_mirror` on the wrong net (LVS), a MIM unit of C1 drawn on C2's net in
 the core (LVS), the power-down short of the replica
 filter (power-down current), a unit of the input's copy to the sum with its gate on the
