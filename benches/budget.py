@@ -143,8 +143,10 @@ def plain_names(text):
     return renamed
 
 
-def instances(text):
-    found, block = {}, None
+def block_lines(text):
+    """(block, line, words) for each line inside a subcircuit, the block's name lower-case;
+    each .subckt line gives (block, None, None), so a later definition starts afresh."""
+    block = None
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -152,31 +154,32 @@ def instances(text):
         key = words[0].lower()
         if key == ".subckt" and len(words) > 1:
             block = words[1].lower()
-            found[block] = []
+            yield block, None, None
         elif key.startswith(".ends"):
             block = None
-        elif block and key[0] in "xmrcv":
-            found[block].append(key)
+        elif block:
+            yield block, line, words
+
+
+def instances(text):
+    found = {}
+    for block, line, words in block_lines(text):
+        if line is None:
+            found[block] = []
+        elif words[0][0].lower() in "xmrcv":
+            found[block].append(words[0].lower())
     return found
 
 
 def transistors(text):
     """{block: {NAME: (model, [unit instance names])}}, the units of a vectored name under it."""
-    found, block = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1:
-            block = words[1].lower()
+    found = {}
+    for block, line, _ in block_lines(text):
+        if line is None:
             found[block] = {}
             continue
-        if key.startswith(".ends"):
-            block = None
-            continue
         match = TRANSISTOR.match(line.strip())
-        if block is None or not match:
+        if not match:
             continue
         name, index, model = match[1].upper(), match[2], match[3].lower()
         unit = f"x{name.lower()}" + (f"_{index}" if index is not None else "")

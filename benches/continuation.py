@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.ngspice import OutputError, SimulationError, read_table, run_batch  # noqa: E402
 from measure import MeasureError, crossing_frequency, ripple_db  # noqa: E402
-from whole_circuit import ROOT, analog_deck, netlist  # noqa: E402
+from whole_circuit import ROOT, BenchError, analog_deck, environment, netlist  # noqa: E402
 
 LARGEST_STEP = 0.02
 STEP_TIME = 2e-6
@@ -311,3 +311,15 @@ def declared_range():
     if sorted(found) != ["i0_hi", "i0_lo", "i0_nom"]:
         raise ContinuationError("benches/i0_range.inc: i0_lo, i0_nom and i0_hi not all found")
     return {name: float(value) * 1e-6 for name, value in found.items()}
+
+
+def open_chain(bench):
+    """The declared range and a Chain on the cells that signoff gives a command bench,
+    or None once the error is printed under the bench's name."""
+    try:
+        folder, header, cells = environment()
+        limits = declared_range()
+        return limits, Chain(folder, header, cells)
+    except (OSError, BenchError, ContinuationError) as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        return None

@@ -3,8 +3,7 @@
 import re
 import sys
 
-from continuation import Chain, ContinuationError, ac_figures, declared_range
-from whole_circuit import BenchError, environment
+from continuation import ContinuationError, ac_figures, open_chain
 
 TARGET_HZ = 100e3
 PASSES = 6
@@ -131,13 +130,10 @@ def search(chain, limits):
 
 
 def main():
-    try:
-        folder, header, cells = environment()
-        limits = declared_range()
-        chain = Chain(folder, header, cells)
-    except (OSError, BenchError, ContinuationError) as error:
-        print(f"headroom.py: error: {error}", file=sys.stderr)
+    opened = open_chain("headroom.py")
+    if opened is None:
         return 1
+    limits, chain = opened
     try:
         chain.nominal(limits["i0_nom"])
     except ContinuationError as error:

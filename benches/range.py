@@ -3,8 +3,7 @@
 import argparse
 import sys
 
-from continuation import Chain, ContinuationError, ac_point, declared_range, geometric_points
-from whole_circuit import BenchError, environment
+from continuation import ContinuationError, ac_point, open_chain, geometric_points
 
 # The generator's grid: 26 points from 0.4 uA, a quarter octave apart (to 30.4 uA)
 GRID = [0.4e-6 * 2 ** (k / 4) for k in range(26)]
@@ -27,13 +26,10 @@ def main():
                         help="COUNT geometric points across the declared range, with the ripple, "
                              "in place of the generator's grid")
     args = parser.parse_args()
-    try:
-        folder, header, cells = environment()
-        limits = declared_range()
-        chain = Chain(folder, header, cells)
-    except (OSError, BenchError, ContinuationError) as error:
-        print(f"range.py: error: {error}", file=sys.stderr)
+    opened = open_chain("range.py")
+    if opened is None:
         return 1
+    limits, chain = opened
     if args.declared is not None and args.declared < 2:
         print("range.py: error: --declared needs two points at least", file=sys.stderr)
         return 1

@@ -2,18 +2,14 @@
 """Crossing at both ends of the declared I0 range, each reached by continuation from the nominal I0."""
 import sys
 
-from continuation import Chain, ContinuationError, ac_point, declared_range
-from whole_circuit import BenchError, environment
+from continuation import ContinuationError, ac_point, open_chain
 
 
 def main():
-    try:
-        folder, header, cells = environment()
-        limits = declared_range()
-        chain = Chain(folder, header, cells)
-    except (OSError, BenchError, ContinuationError) as error:
-        print(f"tune.py: error: {error}", file=sys.stderr)
+    opened = open_chain("tune.py")
+    if opened is None:
         return 1
+    limits, chain = opened
     print(f"i0_span = {limits['i0_hi'] / limits['i0_lo']:.4f}")
 
     # A failed operating point is a result here: its end prints a reason instead of a figure.

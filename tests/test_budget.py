@@ -91,6 +91,14 @@ def test_vectored_units_are_renamed_and_grouped():
     assert set(found["cell"]) == {"M1", "MP"}
 
 
+def test_a_later_definition_of_a_block_starts_afresh():
+    twice = NETLIST + NETLIST.replace("XM1 d", "XM7 d")
+    found = budget.transistors(twice)
+    assert set(found["cell"]) == {"M7", "MP"}
+    assert found["cell"]["MP"][1] == ["xmp_1", "xmp_0"]
+    assert "xm1" not in budget.instances(twice)["cell"]
+
+
 def test_renaming_that_clashes_fails():
     with pytest.raises(budget.BudgetError):
         budget.plain_names(NETLIST.replace("XM1 d", "XMP_1 d"))
