@@ -631,7 +631,9 @@ CI time on a slower machine
    ``runs/wake_rusage.txt``, so the machine was about 1.45 times slower per step, and the
    circuit's step count did not change. The spec stage is also longer than its CPU time
    over 8 slots (702 s against 553 s), because signoff starts the benches in the order of
-   the rows and the start-up run, about 340 s a corner, only starts after 325 s.
+   the rows and the start-up run, about 340 s a corner, only starts after 325 s. With the
+   core drawn, the clean-clone CI runs of 31142c2 and aefa1b8 took 12 min 35 s and
+   10 min 41 s.
 
 Power against the budget
 ------------------------

@@ -52,8 +52,9 @@ follows sqrt(I0).
 The figures below are from the clean-clone CI run of commit 31142c2 (`.ci/run` with an
 empty HOME, exit 0 in 12 min 35 s on 8 cores), whose tables are kept in
 `runs/signoff_caiman_phase.md`, `runs/signoff_core.md`, `runs/signoff_gm_cell.md` and
-`runs/signoff_sum_mirror.md`. The datasheet, `doc/datasheet.rst`, gives the same figures for
-an integrator. Every row of `signoff/caiman_phase.toml` simulates the whole circuit with the
+`runs/signoff_sum_mirror.md`. The clean-clone CI run of aefa1b8, which changed only the
+benches' helpers and the documents, gave the same figures in 10 min 41 s. The datasheet,
+`doc/datasheet.rst`, gives the same figures for an integrator. Every row of `signoff/caiman_phase.toml` simulates the whole circuit with the
 core (the three cells, `sum_mirror`, C1 and C2 with their lead resistors) from its extracted
 layout (capacitance only) and the other blocks from their schematics, with junction areas
 and estimated wire loads between the blocks. signoff's table calls these figures "on the
