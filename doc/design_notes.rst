@@ -494,6 +494,12 @@ Collectors over the dummy column
    which merged c1 and c2 with vss. The collectors now keep 2 µm outside the array's
    metal3.
 
+What the core's drawing still leaves
+   The array's vss sheet is fed only through the cells' 0.4 µm metal3 vss tracks, which
+   is enough for LVS and for currents of microamperes, and a wider strap of its own would
+   be more robust. The metal5 rows that join the top plates cross units of the other
+   nets, and that coupling is in the extraction but was not read apart.
+
 MIM units extract with their plate overlap
    With the core drawn, the I0 for a 100 kHz crossing rose from 4.18 to 4.83 µA at
    typical, and the model's crossing stood 6.0% to 7.7% above the transistors' against the
