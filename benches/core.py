@@ -7,10 +7,10 @@ alone. benches/core.sp is the deck; this runs it with those blocks in place of i
 """
 
 import math
-import re
 import sys
 
 import whole_circuit as wc
+from model.ngspice import xschem_subcircuit
 
 FIXTURE_BLOCKS = ("input_mirror", "replica_bias", "precharge")
 FIGURES = ("f180_khz", "ripple_db", "i0_ua", "bp_f0_khz", "bp_peak_khz")
@@ -18,10 +18,8 @@ ANALOG_INCLUDE = ".include ../spice/caiman_analog.spice"
 
 
 def fixture_block(name):
-    """A block's xschem netlist as a subcircuit, with the netlist's top-level lines undone."""
-    text = wc.read(f"build/xschem/{name}.spice")
-    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
-    return re.sub(r"(?m)^\.end\s*$", "", text)
+    """A block's xschem netlist as a subcircuit."""
+    return xschem_subcircuit(wc.read(f"build/xschem/{name}.spice"))
 
 
 def deck(header, cells_path):

@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, section as sec  # noqa: E402
 from model.ngspice import OutputError, SimulationError, read_figures, read_table, run_batch as run  # noqa: E402
-from whole_circuit import BenchError as NetlistError, analog_deck, instantiated, netlist, subcircuits  # noqa: E402
+from whole_circuit import BenchError as NetlistError, analog_deck, core_body, instantiated, netlist, subcircuits  # noqa: E402
 
 THD_LIMIT_DB = -40.0
 TONE_HZ = 50e3
@@ -109,14 +109,6 @@ STATE_NETS = {"n1": "p1", "n2": "p2", "c1": "pc1", "c2": "pc2", "vss": "0"}
 PASSIVE = re.compile(r"(?i)sky130_fd_pr__(cap_mim_m3_\d|res_high_po_\w+)")
 
 
-def supplied_core(cells):
-    """The body of the first core subcircuit in the cell netlist, which ngspice also keeps."""
-    match = re.search(r"(?ims)^\.subckt\s+core\b[^\n]*\n(.*?)^\.ends", cells)
-    if not match:
-        raise BenchError("the cell netlist holds no core")
-    return re.sub(r"\n\+", " ", match.group(1))
-
-
 def state_networks(cells):
     """The capacitors, lead resistors and wiring of n1 and n2 in the supplied core, on nodes p1 and p2.
 
@@ -125,7 +117,7 @@ def state_networks(cells):
     blocks come from the analog level.
     """
     lines = []
-    for line in supplied_core(cells).splitlines():
+    for line in core_body(cells).replace("\n+", " ").splitlines():
         words = line.split()
         if len(words) < 4 or not set(words[1:3]) & set(STATE_NETS) - {"vss"}:
             continue

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.ngspice import xschem_subcircuit  # noqa: E402
+
 # Each loop is broken at the gate of its FVF sink, named by the sink's drain and gate nets.
 LOOPS = [
     ("gm_cell", "q", "g", "q loop and Iz forcing loop of the cell"),
@@ -209,9 +212,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         cell_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        replica_text = "\n".join(Path(path).read_text() for path in (args.replica, args.input_mirror))
-        replica_text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", replica_text)
-        replica_text = re.sub(r"(?m)^\.end\s*$", "", replica_text)
+        replica_text = xschem_subcircuit("\n".join(Path(path).read_text() for path in (args.replica, args.input_mirror)))
         currents = range_values(args.range)
     except (KeyError, OSError, LoopError) as error:
         print(f"loop.py: error: {error}", file=sys.stderr)

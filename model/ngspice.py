@@ -62,6 +62,12 @@ def run_batch(folder, name, text, fallback=False, op_may_fail=False):
     return log
 
 
+def xschem_subcircuit(text):
+    """An xschem netlist of a block as a subcircuit: its commented .subckt and .ends restored, its .end dropped."""
+    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
+    return re.sub(r"(?m)^\.end\s*$", "", text)
+
+
 def read_table(path, names, rows=None):
     """Columns of a wrdata table by vector name; complex vectors come as NAME_re and NAME_im pairs.
 

@@ -1,6 +1,6 @@
 import pytest
 
-from model.ngspice import SimulationError, fallback_off, run_batch
+from model.ngspice import SimulationError, fallback_off, run_batch, xschem_subcircuit
 
 # A current into a lone capacitor has no DC solution, so every op fails. After a failed
 # last op, ngspice -b reports an empty netlist unless the deck quits on its own.
@@ -50,3 +50,10 @@ def test_other_errors_still_fail_when_op_may_fail(tmp_path):
 ])
 def test_fallback_off_needs_every_optran_at_zero_step_before_the_first_op(text, expected):
     assert fallback_off(text) is expected
+
+
+def test_xschem_netlist_becomes_a_subcircuit():
+    text = "** sch_path: x.sch\n**.subckt blk a b\nR1 a b 1k\n**.ends\n.end\n"
+    block = xschem_subcircuit(text)
+    assert ".subckt blk a b" in block.splitlines() and ".ends" in block.splitlines()
+    assert "** sch_path: x.sch" in block and ".end" not in block.split()
