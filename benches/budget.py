@@ -31,20 +31,21 @@ RANGE_END = {"ss": "hi", "tt": "hi", "ff": "lo"}
 PARAMS = ("vgs", "vds", "vdsat", "id")
 
 # probed devices by schematic name; a vectored name stands for all its units
-CELL_DEVICES = """ME SE M1 PX1 PX2 PA1 PA2 PI1 PI2 PB1 PB2 M3 M2 M4 P41 P42 P4C1 P4C2 P4D MLD MLB MLS
-                  MQ PBF MRF MRS MKB MKS PXO PIO KP KN MO1 MO2""".split()
+CELL_DEVICES = """ME SE M1 PX1 PX2 PA1 PA2 KA PI1 PI2 PB1 PB2 M3 M2 M4 K4 P41 P42 P4C1 P4C2 P4D MLD MLB
+                  MLS MQ PBF MRF MRS MKB MKS PXO KXO PIO KP KN MO1 MO2""".split()
 REPLICA_DEVICES = """M1R M2R M3R M4R MOR1 MOR2 MLSR MLBR MLDR MQR MRFR MRSR MPAR1 MPAR2 PIR1 PIR2 PBR1
                      PBR2 PIOR MPARH P4R1 P4R2 P4CR1 P4CR2 P4DR MPBF MPT MPT2 KT2""".split()
 BIAS_DEVICES = """MZ MZA SZA MZB SZB MZC SZC MZR SZR MR SR MPD MPNR MNR MPCN MNCN1 MNCN2 MRP SRP
-                  MPCP MPTC NTD NTC PCT""".split()
+                  MPCP MPTC NTD NTC PT1 PT2 PT3 PT4 PCTK""".split()
 SOURCE_DEVICES = [("replica_bias", "MPT1"), ("replica_bias", "KT1"), ("sum_mirror", "PBC"),
                   ("sum_mirror", "KB"), ("replica_bias", "MPIS"), ("replica_bias", "KIS"),
                   ("sum_mirror", "NN2A"), ("sum_mirror", "NN2B"), ("sum_mirror", "KC"),
                   ("input_mirror", "MN"), ("input_mirror", "SN"), ("input_mirror", "KN")]
 LOAD_DEVICES = "PB KPB PC KPC PCC KPCC NCA NCB".split()
 
-# Series switches are on while the filter runs and sit in triode, so they count in no least headroom.
-SWITCHES = {"SE", "SZA", "SZB", "SZC", "SZR", "SR", "SRP", "SN"}
+# Series switches are on while the filter runs and sit in triode, so they count in no least headroom;
+# so do the turn-round units of the vct stack, which work in triode by design.
+SWITCHES = {"SE", "SZA", "SZB", "SZC", "SZR", "SR", "SRP", "SN", "PT1", "PT2", "PT3", "PT4"}
 
 KINDS = {"cells": ("GM_a", "GM_b", "GM_c"), "replica and bias": ("replica", "bias"),
          "sources and loads": ("src", "load")}
@@ -57,7 +58,7 @@ CELLS = {
     "GM_b": ("xdut.xcore.xgm_b", "xdut.n1", "xdut.xcore.b_out"),
     "GM_c": ("xdut.xcore.xgm_c", "xdut.n2", "xdut.xcore.c_out"),
 }
-CELL_NODES = "r q a b d2 g p4 ex oh ol kb yr".split()
+CELL_NODES = "r q a ak b d2 g p4 p4k ex oh oxk ol kb yr".split()
 REPLICA_NODES = "rr qr ar br d2r gr p4r outr".split()
 TOP_NODES = ["vdda", "xdut.n1", "xdut.n2", "xdut.vcn", "xdut.vcp", "xdut.vct", "xdut.vbn", "xdut.vbp",
              "xdut.xcore.b_out", "xdut.xcore.c_out"]
@@ -68,9 +69,10 @@ STATES = ["xdut.n1", "xdut.n2"]
 # sets the drop of the device under it, the stack is written twice: with that device at the
 # edge of saturation, and as biased.
 CELL_STACKS = [
-    ("state on q, under PA (state = q + V_GS(M2))", "q + V_GS(M2) + V_dsat(PA1) <= VDDA"),
+    ("state on q, under KA and PA (state = q + V_GS(M2))", "q + V_GS(M2) + V_dsat(KA) + V_dsat(PA1) <= VDDA"),
     ("M3 on q, under PB (b = q + V_GS(M3))", "q + V_GS(M3) + V_dsat(PB1) <= VDDA"),
-    ("M4 on r, under P41 (p4 = VDDA - V_SG(P41))", "r + V_dsat(M4) + V_SG(P41) <= VDDA"),
+    ("M4 on r, under K4 (p4k = b - V_GS(K4))", "r + V_dsat(M4) + V_GS(K4) <= b"),
+    ("K4 under P41 (p4 = VDDA - V_SG(P41))", "p4k + V_dsat(K4) + V_SG(P41) <= VDDA"),
 ]
 SOURCE_STACKS = [
     ("n1 under I_T (MPT1, KT1)", "xdut.n1", "n1 + V_dsat(KT1) + V_dsat(MPT1) <= VDDA"),
@@ -92,8 +94,10 @@ MORE_CELL_STACKS = [
     ("r follower, MRS under PBF (yr = V_GS(MRS))", "V_GS(MRS) + V_dsat(PBF) <= VDDA"),
     ("MRF on r, under yr", "r + V_dsat(MRF) <= yr"),
     ("MKS on r, under MKB", "r + V_dsat(MKS) + V_SG(MKB) <= VDDA"),
-    ("output, KP and PXO over out", "out + V_dsat(KP) + V_dsat(PXO) <= VDDA"),
-    ("output, KP and PXO over out, as biased by kb", "out + V_dsat(KP) + V_SD(PXO) <= VDDA"),
+    ("state, KA and PA over a, as biased by kb", "a + V_dsat(KA) + V_SD(PA1) <= VDDA"),
+    ("output, KXO and PXO over out", "out + V_dsat(KXO) + V_dsat(PXO) <= VDDA"),
+    ("output, KXO and PXO over out, as biased by kb", "out + V_dsat(KXO) + V_SD(PXO) <= VDDA"),
+    ("output, KP and PIO over out, as biased by kb", "out + V_dsat(KP) + V_SD(PIO) <= VDDA"),
     ("output, KN and MO under out", "r + V_dsat(MO1) + V_dsat(KN) <= out"),
     ("output, KN and MO under out, as biased by b", "r + V_DS(MO1) + V_dsat(KN) <= out"),
 ]

@@ -20,14 +20,14 @@ foreach c a b c
       set hdev = "gm_$c $d"
     end
   end
-  foreach d kn mls
+  foreach d kn mls k4
     let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     if h < hmin
       let hmin = h
       set hdev = "gm_$c $d"
     end
   end
-  foreach d px1 px2 pa1 pa2 pi1 pi2 pb1 pb2 p41 p42 p4c1 p4c2 pbf pxo pio kp mkb
+  foreach d px1 px2 pa1 pa2 pi1 pi2 pb1 pb2 p41 p42 p4c1 p4c2 pbf pxo pio kp ka kxo mkb
     let h = abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xgm_{$c}.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if h < hmin
       let hmin = h

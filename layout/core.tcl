@@ -64,7 +64,8 @@ load core -force
 # floorplan
 # The three cells stand in one column in the same orientation, a at the bottom.
 # sum_mirror sits at the bottom left with its straps facing the left channel.
-set gm_pitch 68.5
+# rows of cells keep 3.2 um between a cell's n-well and the next cell's p-tap ring
+set gm_pitch [expr {ceil(($gm_top - $gm_bottom + 3.2) * 2.0) / 2.0}]
 set gm_x 85.5
 set core_bottom $gm_bottom
 set line_x0 64.5

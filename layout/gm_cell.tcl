@@ -173,7 +173,7 @@ proc ring {kind x1 y1 x2 y2} {
 
 # rows
 # The nfet row hangs from y = 0; the channel and the pfet row sit above it.
-set nets {vss exs r a b q d2 g ld d2z yr kb ol out vx pd pd_b io ex p4 oh vbn vbp vcn vcp vdda}
+set nets {vss exs r p4k a b q d2 g ld d2z yr kb ol out vx pd pd_b io ex p4 oh oxk ak vbn vbp vcn vcp vdda}
 set track_count [llength $nets]
 set index 0
 foreach net $nets {
@@ -195,10 +195,10 @@ mos_parts 4 n MRS nfet_01v8 40 1 r yr vss
 mos n MRF nfet_01v8 8 4 yr vbn r
 mos n MKS nfet_01v8 8 4 kb vbn r
 mos n DY nfet_01v8 1 0.15 yr pd vss
-mos n SE nfet_01v8 1 0.15 ex pd_b exs
+mos n SE nfet_01v8 4 0.15 ex pd_b exs
 mos n ME nfet_01v8 3 10 exs vx r
 mos n M1 nfet_01v8 3 10 a a r
-mos n M4 nfet_01v8 3 10 p4 b r
+mos n M4 nfet_01v8 3 10 p4k b r
 mos n M2 nfet_01v8 3 10 d2 a q
 mos n M3 nfet_01v8 3 10 b b q
 mos n MO1 nfet_01v8 3 10 ol b r
@@ -209,6 +209,7 @@ mos n MLS nfet_01v8_lvt 10 0.5 vdda d2 g
 mos_parts 8 n MQ nfet_01v8 160 0.5 q g vss
 mos n DD nfet_01v8 1 0.15 d2 pd vss
 mos_parts 8 n KN nfet_01v8_lvt 80 1 out b ol
+mos_parts 4 n K4 nfet_01v8_lvt 40 1 p4 b p4k
 mos n CD nfet_01v8_lvt 18 20 vss d2z vss
 resistor n RZ 20 d2z d2
 
@@ -216,11 +217,13 @@ resistor n RZ 20 d2z d2
 # Each mirror pair is interleaved A B B A about its centre.
 mos p PBF pfet_01v8_lvt 10 6 yr vbp vdda
 mos p UX pfet_01v8 1 0.15 ex pd_b vdda
-mos p PA1 pfet_01v8_lvt 10 6 a ex vdda
-mos p PX1 pfet_01v8_lvt 10 6 ex ex vdda
-mos p PX2 pfet_01v8_lvt 10 6 ex ex vdda
-mos p PA2 pfet_01v8_lvt 10 6 a ex vdda
-mos p PXO pfet_01v8_lvt 10 6 oh ex vdda
+mos_parts 2 p PA1 pfet_01v8_lvt 15 5 ak ex vdda
+mos_parts 2 p PX1 pfet_01v8_lvt 15 5 ex ex vdda
+mos_parts 2 p PX2 pfet_01v8_lvt 15 5 ex ex vdda
+mos_parts 2 p PA2 pfet_01v8_lvt 15 5 ak ex vdda
+mos_parts 2 p PXO pfet_01v8_lvt 15 5 oxk ex vdda
+mos_parts 4 p KA pfet_01v8_lvt 40 1 a kb ak
+mos_parts 2 p KXO pfet_01v8_lvt 20 1 out kb oxk
 mos_parts 4 p PIO pfet_01v8_lvt 40 4 oh io vdda
 mos_parts 4 p PB1 pfet_01v8_lvt 40 4 b io vdda
 mos_parts 4 p PI1 pfet_01v8_lvt 40 4 io io vdda
@@ -234,7 +237,7 @@ mos_parts 2 p P4C2 pfet_01v8_lvt 20 3 d2 p4 vdda
 mos p P4D pfet_01v8_lvt 10 3 ld p4 vdda
 mos p U4 pfet_01v8 1 0.15 p4 pd_b vdda
 mos p MKB pfet_01v8_lvt 1 10 kb kb vdda
-mos_parts 4 p KP pfet_01v8_lvt 40 1 out kb oh
+mos_parts 2 p KP pfet_01v8_lvt 20 1 out kb oh
 
 # extents
 set width [expr {max($cursor(n), $cursor(p)) - $gap + 1.5}]

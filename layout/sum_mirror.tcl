@@ -15,7 +15,7 @@ set kind(n33) {sky130_fd_pr__nfet_01v8 3 3}
 set kind(n101) {sky130_fd_pr__nfet_01v8 10 1}
 set kind(nsw) {sky130_fd_pr__nfet_01v8 1 0.15}
 set kind(p353) {sky130_fd_pr__pfet_01v8_lvt 3.5 3}
-set kind(p101) {sky130_fd_pr__pfet_01v8_lvt 10 1}
+set kind(p201) {sky130_fd_pr__pfet_01v8_lvt 20 1}
 set kind(p106) {sky130_fd_pr__pfet_01v8_lvt 10 6}
 set kind(psw) {sky130_fd_pr__pfet_01v8 1 0.15}
 
@@ -31,9 +31,11 @@ set rows {
      {PC2 p353 vdda pcx c_out} {DA2 p353 vdda vdda vdda}}
   }
   B up down {
-    {{KPB p101 pbx b_out vct} {KB p101 bk n2 vct} {KPC p101 pcx c_out vct}
-     {KPCC p101 pccx nc vct} {KPS p101 psx sd vcp} {KPO1 p101 pox iout vcp}
-     {KPO2 p101 pox iout vcp}}
+    {{KPB1 p201 pbx b_out vct} {KPB2 p201 pbx b_out vct} {KB1 p201 bk n2 vct}
+     {KB2 p201 bk n2 vct} {KPC1 p201 pcx c_out vct} {KPC2 p201 pcx c_out vct}
+     {KPCC1 p201 pccx nc vct} {KPCC2 p201 pccx nc vct} {KPS1 p201 psx sd vcp}
+     {KPS2 p201 psx sd vcp} {KPO1 p201 pox iout vcp} {KPO2 p201 pox iout vcp}
+     {KPO3 p201 pox iout vcp} {KPO4 p201 pox iout vcp}}
   }
   F1 up up {
     {{DF0 p106 vdda vdda vdda} {PO1 p106 vdda pox sd} {PS1 p106 vdda psx sd}

@@ -27,35 +27,35 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vx}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=r}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {loop unit; V_ov 0.4 V at I_R, 30 um2 for speed} 40 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=SE W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=SE W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l5 lab=ex}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=pd_b}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=exs}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
-T {opens the expander in power-down; the state gate stays live} 40 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=PX1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {opens the expander in power-down; the state gate stays live.\nW=4: at 1.7 V its threshold sets ME's drain, and ME's V_DS should stay near M1's} 40 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=PX1 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 lab=ex}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=ex}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l12 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -280 0 0 {name=PX2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -280 0 0 {name=PX2 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -310 0 1 {name=l9b lab=vdda}
 C {devices/lab_pin.sym} 180 -280 0 0 {name=l10b lab=ex}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l11b lab=ex}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l12b lab=vdda}
-T {pfet mirror unit, two units so a half copy is one unit} 40 -270 0 0 0.2 0.2 {}
+T {pfet mirror unit, two units so a half copy is one unit;\nW/L = 3 keeps the copies saturated at 85 C and 1.7 V, and L = 5 holds the crossing spread} 40 -270 0 0 0.2 0.2 {}
 T {compressor} 400 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=PA1 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=PA1 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l13 lab=vdda}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l14 lab=ex}
-C {devices/lab_pin.sym} 420 -250 0 1 {name=l15 lab=a}
+C {devices/lab_pin.sym} 420 -250 0 1 {name=l15 lab=ak}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=PA2 W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=PA2 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l13b lab=vdda}
 C {devices/lab_pin.sym} 580 -280 0 0 {name=l14b lab=ex}
-C {devices/lab_pin.sym} 620 -250 0 1 {name=l15b lab=a}
+C {devices/lab_pin.sym} 620 -250 0 1 {name=l15b lab=ak}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l16b lab=vdda}
-T {Ix into the compressor} 440 -270 0 0 0.2 0.2 {}
+T {Ix into the compressor, through KA} 440 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l17 lab=a}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=a}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l35 lab=q}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l36 lab=vss}
 T {loop unit, FVF follower} 1240 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M4 W=3 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l37 lab=p4}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l37 lab=p4k}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=b}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l39 lab=r}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l40 lab=vss}
@@ -189,10 +189,10 @@ C {devices/lab_pin.sym} 2220 330 0 1 {name=l79b lab=vss}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l80b lab=vss}
 T {dominant pole of the r loop, about 3 pF: with 6 pF node r carried 2.5 mV of the\nsignal at 50 kHz and the cell's HD2 rose 20 dB a decade} 2040 310 0 0 0.2 0.2 {}
 T {output, 2 Iz - (Ix + I0)/2} 2400 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -280 0 0 {name=PXO W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -280 0 0 {name=PXO W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -310 0 1 {name=l81 lab=vdda}
 C {devices/lab_pin.sym} 2380 -280 0 0 {name=l82 lab=ex}
-C {devices/lab_pin.sym} 2420 -250 0 1 {name=l83 lab=oh}
+C {devices/lab_pin.sym} 2420 -250 0 1 {name=l83 lab=oxk}
 C {devices/lab_pin.sym} 2420 -280 0 1 {name=l84 lab=vdda}
 T {Ix/2: one of two units} 2440 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=PIO W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -201,12 +201,12 @@ C {devices/lab_pin.sym} 2380 -150 0 0 {name=l86 lab=io}
 C {devices/lab_pin.sym} 2420 -120 0 1 {name=l87 lab=oh}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l88 lab=vdda}
 T {I0/2: one of two units} 2440 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -20 0 0 {name=KP W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -20 0 0 {name=KP W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -50 0 1 {name=l89 lab=oh}
 C {devices/lab_pin.sym} 2380 -20 0 0 {name=l90 lab=kb}
 C {devices/lab_pin.sym} 2420 10 0 1 {name=l91 lab=out}
 C {devices/lab_pin.sym} 2420 -20 0 1 {name=l92 lab=vdda}
-T {Cascode: node 1 takes this output directly, and any output conductance makes its integrator lossy.
+T {Cascode of the I0/2 copy: node 1 takes this output directly, and any output conductance makes its integrator lossy.
 Its gate is the local kb line: the shared vcp line held node 1 under about 1.1 V.} 2440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 150 0 0 {name=KN W=80 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 120 0 1 {name=l93 lab=out}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 2820 -310 0 1 {name=l140 lab=vdda}
 C {devices/lab_pin.sym} 2780 -280 0 0 {name=l141 lab=kb}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l142 lab=kb}
 C {devices/lab_pin.sym} 2820 -280 0 1 {name=l143 lab=vdda}
-T {narrow diode: kb sits about 0.35 V of overdrive under vdda, which splits the room over n1\nbetween PXO, PIO and KP (W = 0.6 and 1.5 both cost 2 to 5 dB of filter THD)} 2840 -270 0 0 0.2 0.2 {}
+T {narrow diode: kb sits about 0.35 V of overdrive under vdda, which splits the room over n1\nbetween the copies and their cascodes KA, KXO and KP (W = 0.6 and 1.5 both cost 2 to 5 dB of filter THD)} 2840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -100 0 0 {name=MKS W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -130 0 1 {name=l144 lab=kb}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l145 lab=vbn}
@@ -279,3 +279,21 @@ C {devices/lab_pin.sym} 3180 -100 0 0 {name=l155 lab=ld}
 C {devices/lab_pin.sym} 3220 -70 0 1 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 3220 -100 0 1 {name=l157 lab=vss}
 T {diode for MLB, same size} 3240 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -150 0 0 {name=KA W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -180 0 1 {name=lka1 lab=ak}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=lka2 lab=kb}
+C {devices/lab_pin.sym} 520 -120 0 1 {name=lka3 lab=a}
+C {devices/lab_pin.sym} 520 -150 0 1 {name=lka4 lab=vdda}
+T {cascode at KXO's density: PA and PXO see one V_SD, so the\ncompressor and the output take the same copy of Ix at any supply} 540 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -20 0 0 {name=KXO W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -50 0 1 {name=lkxo5 lab=oxk}
+C {devices/lab_pin.sym} 2580 -20 0 0 {name=lkxo6 lab=kb}
+C {devices/lab_pin.sym} 2620 10 0 1 {name=lkxo7 lab=out}
+C {devices/lab_pin.sym} 2620 -20 0 1 {name=lkxo8 lab=vdda}
+T {cascode of the Ix/2 copy} 2640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=K4 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 70 0 1 {name=lk49 lab=p4}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=lk410 lab=b}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=lk411 lab=p4k}
+C {devices/lab_pin.sym} 1420 100 0 1 {name=lk412 lab=vss}
+T {lvt cascode on b at KN's density: M4's V_DS matches MO's,\nso the 2 Iz copy holds as the supply moves} 1440 110 0 0 0.2 0.2 {}

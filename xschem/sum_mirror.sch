@@ -30,24 +30,24 @@ C {devices/lab_pin.sym} 20 -310 0 1 {name=l3 lab=pbx}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l4 lab=vdda}
 T {Small turn-round units: every gate on b_out and c_out delays the loop,
 and the turn-round error cancels in the depth. L=3 sets b_out low enough for the cell's KP at 85 C.} 40 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=KPB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=KPB W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=pbx}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vct}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=b_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdda}
-T {cascoded diode: PB sees the drain voltage of PBC} 40 -190 0 0 0.2 0.2 {}
+T {cascoded diode: PB sees the drain voltage of PBC.\nW=40 cascodes sit near moderate inversion and leave PB and PBC about 70 mV more V_SD} 40 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=PBC[1:0] W=3.5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 lab=b_out}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=bk}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=vdda}
 T {1:1 copy} 40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=KB W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=KB W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l13 lab=bk}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=vct}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=n2}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=vdda}
-T {cascode: node 2 must stay lossless} 40 90 0 0 0.2 0.2 {}
+T {cascode: node 2 must stay lossless; the size of KPB} 40 90 0 0 0.2 0.2 {}
 T {GM_c turn-round} 400 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -340 0 0 {name=PC[1:0] W=3.5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l17 lab=vdda}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 380 -340 0 0 {name=l18 lab=c_out}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l19 lab=pcx}
 C {devices/lab_pin.sym} 420 -340 0 1 {name=l20 lab=vdda}
 T {takes GM_c's raw output} 440 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=KPC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=KPC W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l21 lab=pcx}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=vct}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l23 lab=c_out}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 380 -60 0 0 {name=l26 lab=c_out}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l27 lab=pccx}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l28 lab=vdda}
 T {1:1 copy into the nfet array} 440 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 80 0 0 {name=KPCC W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 80 0 0 {name=KPCC W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l29 lab=pccx}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l30 lab=vct}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l31 lab=nc}
@@ -159,19 +159,19 @@ C {devices/lab_pin.sym} 1180 -340 0 0 {name=l66 lab=sd}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l67 lab=psx}
 C {devices/lab_pin.sym} 1220 -340 0 1 {name=l68 lab=vdda}
 T {sum diode, half scale} 1240 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=KPS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=KPS W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l69 lab=psx}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l70 lab=vcp}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l71 lab=sd}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l72 lab=vdda}
-T {one cascode unit for each 5 uA} 1240 -190 0 0 0.2 0.2 {}
+T {one wide cascode for each 5 uA} 1240 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -60 0 0 {name=PO[3:0] W=10 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l73 lab=vdda}
 C {devices/lab_pin.sym} 1180 -60 0 0 {name=l74 lab=sd}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l75 lab=pox}
 C {devices/lab_pin.sym} 1220 -60 0 1 {name=l76 lab=vdda}
 T {1:2 into the demodulator input} 1240 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 80 0 0 {name=KPO[1:0] W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 80 0 0 {name=KPO[1:0] W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 50 0 1 {name=l77 lab=pox}
 C {devices/lab_pin.sym} 1180 80 0 0 {name=l78 lab=vcp}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l79 lab=iout}
