@@ -260,7 +260,7 @@ set resistor_y 40.0
 set resistor [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set resistor viagb 100
 dict set resistor viagt 100
-foreach {name l plus minus x} [list XR1 4.1 n1 c1 [expr {$cells_right + 2.5}] XR2 16 n2 c2 [expr {$cells_right + 5.1}]] {
+foreach {name l plus minus x} [list XR1 4.1 n1 c1 [expr {$cells_right + 2.5}] XR2 19 n2 c2 [expr {$cells_right + 5.1}]] {
     dict set resistor l $l
     set x0 [format %.3fum [expr {$x - 1.005}]]
     set y0 [format %.3fum [expr {$resistor_y - $l / 2.0 - 2.91}]]

@@ -173,7 +173,7 @@ proc ring {kind x1 y1 x2 y2} {
 
 # rows
 # The nfet row hangs from y = 0; the channel and the pfet row sit above it.
-set nets {vss exs r p4k a b q d2 g ld d2z yr kb ol out vx pd pd_b io ex p4 oh oxk ak vbn vbp vcn vcp vdda}
+set nets {vss exs r p4k a b q d2 g ld d2z yr kb ol out vx pd pd_b io ex exk p4 oh oxk ak vbn vbp vcn vcp vdda}
 set track_count [llength $nets]
 set index 0
 foreach net $nets {
@@ -217,11 +217,12 @@ resistor n RZ 20 d2z d2
 # Each mirror pair is interleaved A B B A about its centre.
 mos p PBF pfet_01v8_lvt 10 6 yr vbp vdda
 mos p UX pfet_01v8 1 0.15 ex pd_b vdda
-mos_parts 2 p PA1 pfet_01v8_lvt 15 5 ak ex vdda
-mos_parts 2 p PX1 pfet_01v8_lvt 15 5 ex ex vdda
-mos_parts 2 p PX2 pfet_01v8_lvt 15 5 ex ex vdda
-mos_parts 2 p PA2 pfet_01v8_lvt 15 5 ak ex vdda
-mos_parts 2 p PXO pfet_01v8_lvt 15 5 oxk ex vdda
+mos_parts 2 p PA1 pfet_01v8_lvt 18 6 ak ex vdda
+mos_parts 2 p PX1 pfet_01v8_lvt 18 6 exk ex vdda
+mos_parts 2 p PX2 pfet_01v8_lvt 18 6 exk ex vdda
+mos_parts 2 p PA2 pfet_01v8_lvt 18 6 ak ex vdda
+mos_parts 2 p PXO pfet_01v8_lvt 18 6 oxk ex vdda
+mos_parts 4 p KX pfet_01v8_lvt 40 1 ex kb exk
 mos_parts 4 p KA pfet_01v8_lvt 40 1 a kb ak
 mos_parts 2 p KXO pfet_01v8_lvt 20 1 out kb oxk
 mos_parts 4 p PIO pfet_01v8_lvt 40 4 oh io vdda
@@ -236,7 +237,7 @@ mos_parts 2 p P42 pfet_01v8_lvt 20 3 p4 p4 vdda
 mos_parts 2 p P4C2 pfet_01v8_lvt 20 3 d2 p4 vdda
 mos p P4D pfet_01v8_lvt 10 3 ld p4 vdda
 mos p U4 pfet_01v8 1 0.15 p4 pd_b vdda
-mos p MKB pfet_01v8_lvt 1 10 kb kb vdda
+mos p MKB pfet_01v8_lvt 2 10 kb kb vdda
 mos_parts 2 p KP pfet_01v8_lvt 20 1 out kb oh
 
 # extents

@@ -37,7 +37,7 @@ XCP1_3 n1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 * turns it into a gain step above f0. R2 C2 (about 0.15 us) cancels that delay to first
 * order, so most of the lead sits here. R1 only trims Q, and a longer R1 lowers the gain
 * at f0 (0.23 dB at typical for 4.1 to 6.15 um).
-XR2 n2 c2 vss sky130_fd_pr__res_high_po_0p35 L=16
+XR2 n2 c2 vss sky130_fd_pr__res_high_po_0p35 L=19
 XC2_1 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XC2_2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XC2_3 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1

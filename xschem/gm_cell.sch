@@ -33,24 +33,24 @@ C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=pd_b}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=exs}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
 T {opens the expander in power-down; the state gate stays live.\nW=4: at 1.7 V its threshold sets ME's drain, and ME's V_DS should stay near M1's} 40 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=PX1 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=PX1 W=18 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 lab=ex}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=ex}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=exk}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l12 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -280 0 0 {name=PX2 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -280 0 0 {name=PX2 W=18 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -310 0 1 {name=l9b lab=vdda}
 C {devices/lab_pin.sym} 180 -280 0 0 {name=l10b lab=ex}
-C {devices/lab_pin.sym} 220 -250 0 1 {name=l11b lab=ex}
+C {devices/lab_pin.sym} 220 -250 0 1 {name=l11b lab=exk}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l12b lab=vdda}
 T {pfet mirror unit, two units so a half copy is one unit;\nW/L = 3 keeps the copies saturated at 85 C and 1.7 V, and L = 5 holds the crossing spread} 40 -270 0 0 0.2 0.2 {}
 T {compressor} 400 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=PA1 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=PA1 W=18 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l13 lab=vdda}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l14 lab=ex}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l15 lab=ak}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=PA2 W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=PA2 W=18 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l13b lab=vdda}
 C {devices/lab_pin.sym} 580 -280 0 0 {name=l14b lab=ex}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l15b lab=ak}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 2220 330 0 1 {name=l79b lab=vss}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l80b lab=vss}
 T {dominant pole of the r loop, about 3 pF: with 6 pF node r carried 2.5 mV of the\nsignal at 50 kHz and the cell's HD2 rose 20 dB a decade} 2040 310 0 0 0.2 0.2 {}
 T {output, 2 Iz - (Ix + I0)/2} 2400 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -280 0 0 {name=PXO W=15 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -280 0 0 {name=PXO W=18 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -310 0 1 {name=l81 lab=vdda}
 C {devices/lab_pin.sym} 2380 -280 0 0 {name=l82 lab=ex}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=l83 lab=oxk}
@@ -254,12 +254,12 @@ C {devices/lab_pin.sym} 380 500 0 0 {name=l118 lab=pd}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l120 lab=vss}
 T {cascode bias} 2800 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MKB W=1 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MKB W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -310 0 1 {name=l140 lab=vdda}
 C {devices/lab_pin.sym} 2780 -280 0 0 {name=l141 lab=kb}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l142 lab=kb}
 C {devices/lab_pin.sym} 2820 -280 0 1 {name=l143 lab=vdda}
-T {narrow diode: kb sits about 0.35 V of overdrive under vdda, which splits the room over n1\nbetween the copies and their cascodes KA, KXO and KP (W = 0.6 and 1.5 both cost 2 to 5 dB of filter THD)} 2840 -270 0 0 0.2 0.2 {}
+T {narrow diode: kb splits the room over n1 between the Ix and I0 units and their cascodes;\nwith every Ix unit under a cascode, W = 2 leaves KA and KXO 50 mV more at 85 C and 1.7 V than W = 1} 2840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -100 0 0 {name=MKS W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -130 0 1 {name=l144 lab=kb}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l145 lab=vbn}
@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 520 -180 0 1 {name=lka1 lab=ak}
 C {devices/lab_pin.sym} 480 -150 0 0 {name=lka2 lab=kb}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=lka3 lab=a}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=lka4 lab=vdda}
-T {cascode at KXO's density: PA and PXO see one V_SD, so the\ncompressor and the output take the same copy of Ix at any supply} 540 -140 0 0 0.2 0.2 {}
+T {cascode at the density of KX and KXO: PX, PA and PXO see one V_SD,\nso the compressor and the output take exact copies of Ix at any supply} 540 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -20 0 0 {name=KXO W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -50 0 1 {name=lkxo5 lab=oxk}
 C {devices/lab_pin.sym} 2580 -20 0 0 {name=lkxo6 lab=kb}
@@ -297,3 +297,9 @@ C {devices/lab_pin.sym} 1380 100 0 0 {name=lk410 lab=b}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=lk411 lab=p4k}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=lk412 lab=vss}
 T {lvt cascode on b at KN's density: M4's V_DS matches MO's,\nso the 2 Iz copy holds as the supply moves} 1440 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -150 0 0 {name=KX W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 -180 0 1 {name=lkx1 lab=exk}
+C {devices/lab_pin.sym} 230 -150 0 0 {name=lkx2 lab=kb}
+C {devices/lab_pin.sym} 270 -120 0 1 {name=lkx3 lab=ex}
+C {devices/lab_pin.sym} 270 -150 0 1 {name=lkx4 lab=vdda}
+T {cascoded diode: PX sits at the V_SD of PA and PXO} 290 -140 0 0 0.2 0.2 {}
