@@ -115,4 +115,5 @@ record: netlists wake_seq layout
 # datasheet plots from the last signoff run of caiman_phase; RUN names that run on each plot
 datasheet-plots:
 	@test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff/caiman_phase" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/caiman_phase --label "$(RUN)" --out doc

@@ -57,7 +57,7 @@ Rows with a temperature range are also run at −40 °C and 85 °C at every corn
 Performance
 -----------
 
-Run: the clean-clone CI run of commit 31142c2 (``signoff run`` of
+Run: ``make record`` on commit b2790a6 (``signoff run`` of
 ``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
 from the same run, and the tuning plot from ``make range-sweep`` on the same circuit.
 Worst is the worst corner against the limit.
@@ -74,37 +74,37 @@ Worst is the worst corner against the limit.
    * - −180° crossing after the I0 search
      - 99.5 to 100.5 kHz
      - 99.99 kHz
-     - 99.987 kHz (slow_cold, 85 °C)
+     - 99.988 kHz (typical, 85 °C)
      - transistors
      - met
    * - Tone phase at 100 kHz
      - −183° to −177°
-     - −180.08°
-     - −180.09° (fast_hot)
+     - −180.15°
+     - −180.17° (fast_hot)
      - transistors
      - met
    * - Tone gain at 100 kHz
      - ±0.5 dB
-     - −0.21 dB
+     - −0.07 dB
      -
      - transistors
      - met
    * - Group delay at the crossing, nominal I0 (ideal 4Q/ω0 = 4.46 µs)
      - none
-     - 4.60 µs
-     - 4.11 µs to 4.75 µs (crossings of 104.6 and 91.2 kHz)
+     - 4.58 µs
+     - 4.09 µs to 4.74 µs (crossings of 104.9 and 92.1 kHz)
      - model
      -
    * - Crossing at the lowest I0
      - ≤ 70 kHz
-     - 55.5 kHz (−40 °C)
-     - 62.6 kHz (fast_hot, −40 °C)
+     - 55.1 kHz (−40 °C)
+     - 62.1 kHz (fast_hot, −40 °C)
      - transistors
      - met
    * - Crossing at the highest I0
      - ≥ 140 kHz
-     - 197.2 kHz (−40 °C), 130.0 kHz (85 °C)
-     - 113.7 kHz (slow_cold, 85 °C)
+     - 198.1 kHz (−40 °C), 131.5 kHz (85 °C)
+     - 116.1 kHz (slow_cold, 85 °C)
      - transistors
      - **not met**
    * - Declared I0 span
@@ -115,20 +115,20 @@ Worst is the worst corner against the limit.
      - met
    * - Magnitude ripple, 1 kHz to 1 MHz
      - ≤ 1.5 dB
-     - 0.16 dB
-     - 0.74 dB (fast_hot)
+     - 0.59 dB
+     - 0.96 dB (slow_cold)
      - transistors
      - met
-   * - THD, 4 µA peak at 50 kHz
+   * - THD, 4 µA peak at 50 kHz, every corner at 1.7 V and 1.9 V, −40 °C and 85 °C
      - ≤ −40 dB
-     - −44.2 dB
-     - −42.5 dB (fast_hot)
+     - −47.0 dB
+     - −41.0 dB (slow_cold, 85 °C, 1.7 V)
      - transistors
      - met
    * - THD, 4 µA peak at 100 kHz, in the wake-up run
      - none (goal −40 dB)
-     - −37.3 dB
-     - −35.3 dB (fast_hot)
+     - −37.5 dB
+     - −35.4 dB (fast_hot)
      - transistors
      - recorded
    * - Crossing spread, σ/mean of 30 samples
@@ -139,38 +139,38 @@ Worst is the worst corner against the limit.
      - met
    * - Output offset σ (stretch)
      - ≤ 50 nA
-     - 1.05 µA
+     - 1.20 µA
      -
      - transistors
      - not met
    * - Output DC against the 10 µA input bias
      - none
-     - +0.99 %
-     - −1.76 % to +3.41 % (every corner, −40 °C to 85 °C)
+     - −0.13 %
+     - −2.34 % to +1.03 % (every corner, −40 °C to 85 °C)
      - transistors
      -
    * - Output noise, 1 kHz to 1 MHz
      - none
-     - 63.2 nA rms
+     - 63.3 nA rms
      - 65.6 nA rms (fast_hot)
      - transistors (.noise)
      - estimate
    * - Dynamic range (stretch)
      - ≥ 50 dB
-     - 39.04 dB
+     - 39.02 dB
      - 38.71 dB (fast_hot)
      - model and .noise
      - estimate, not met
    * - Model against transistors, crossing
      - ≤ 3 %
-     - 0.95 %
-     - 1.02 % (fast_hot)
+     - 0.92 %
+     - 0.92 % (fast_hot)
      - model
      - met
    * - Output settled to 1 % from PD falling, on the whole waveform
      - ≤ 30 µs
-     - 12.22 µs
-     - 14.44 µs (fast_hot)
+     - 12.47 µs
+     - 14.63 µs (fast_hot)
      - transistors
      - met
    * - READY from PD falling
@@ -181,44 +181,44 @@ Worst is the worst corner against the limit.
      - met
    * - READY minus the settle time
      - ≥ 0 µs
-     - 11.03 µs
-     - 8.81 µs (fast_hot)
+     - 10.78 µs
+     - 8.62 µs (fast_hot)
      - transistors
      - met
    * - Output peak from PD falling
      - none
-     - 21.9 µA
-     - 36.0 µA (slow_cold)
+     - 71.3 µA
+     - 71.3 µA (typical)
      - transistors
      -
    * - Settled after a power-up from zero
      - ≤ 30 µs
-     - 12.13 µs
-     - 17.38 µs (slow_cold)
+     - 12.85 µs
+     - 19.97 µs (slow_cold)
      - transistors
      - met
    * - Tone phase after that power-up
      - −183° to −177°
-     - −180.05°
-     - −179.93° (slow_cold)
+     - −180.14°
+     - −180.18° (slow_cold)
      - transistors
      - met
    * - Least loop phase margin
      - ≥ 45°
-     - 55.7°
-     - 55.6° (slow_cold)
+     - 55.5°
+     - 55.5° (slow_cold)
      - transistors
      - met
    * - Active power, both supplies
      - ≤ 400 µW
-     - 345.3 µW
+     - 337.9 µW
      -
      - transistors
      - met
    * - Analog power-down current, fast_hot
      - ≤ 200 nA
      -
-     - 172.5 nA
+     - 177.0 nA
      - transistors
      - met
    * - Sequencer leakage in power-down
@@ -256,12 +256,12 @@ Phase and magnitude
 
 .. image:: datasheet_phase.png
 
-The transistor curves are the analog level's own AC response at the nominal I0, taken by
+The transistor curves are the analog level's own AC response at I0 = 4.157 µA, taken by
 the model bench at each corner. The dotted lines are the model at the same corner and I0.
-The crossing sits slightly off 100 kHz here because the I0 search is not part of this
-bench. The magnitude rises by about 0.7 dB near 250 kHz at fast_hot and dips by about
-0.7 dB near 200 kHz at slow_cold. Both come from the cells' excess phase, which the lead
-resistors in series with C1 and C2 only partly cancel.
+The bench holds I0 there without a search, so the crossing sits at 94.0 kHz at typical,
+104.3 kHz at slow_cold and 91.2 kHz at fast_hot. The magnitude rises by about 0.9 dB above
+200 kHz at fast_hot and dips by about 0.7 dB near 200 kHz at slow_cold. Both come from the
+cells' excess phase, which the lead resistors in series with C1 and C2 only partly cancel.
 
 Tuning law
 ----------
@@ -273,13 +273,16 @@ with I0 to the power 0.42. The dotted lines are the model at each corner's own
 temperature. The points are the transistors at 12 values of I0 across the declared range,
 at every corner and both temperature ends, each reached by continuation in I0 from a
 converged operating point (``make range-sweep``, ``runs/range_sweep.txt``, drawn core
-extracted). The filter crosses −180° at every point. At 85 °C the top of the range gives
-113.7 kHz at slow_cold and 130.0 kHz at typical, so the 140 kHz limit is not met there.
-The cell's voltage budget shows why: at ss, 85 °C and 1.7 V the stack from the q sink
-through the state to the cascodes into node 2 takes about 1.77 V at the top of the range
-(``runs/voltage_budget.txt``, ``runs/tune_high.txt``). The ripple also passes 1.5 dB at
-the top of the range, 12.8 µA (up to 2.58 dB at fast_hot, 85 °C), while it stays within
-1.11 dB at every other point and within 0.74 dB at every corner's 100 kHz I0.
+extracted, on commit b2790a6). The filter crosses −180° at every point. At 85 °C the top
+of the range gives 116.1 kHz at slow_cold and 131.5 kHz at typical, so the 140 kHz limit is
+not met there. The cell's voltage budget shows why: on the schematics at ss, 85 °C and
+1.7 V, the q sink MQ of a cell falls 10 mV short of its V_dsat at the operating point and
+45 mV short in the tone before the top of the range, and the operating point of the chain
+fails at 12.09 µA (``make budget`` on commit b2790a6, ``runs/voltage_budget.txt``, ``runs/tune_high.txt``).
+The ripple passes 1.5 dB at the top of the range, 12.8 µA, at every corner and both
+temperature ends (up to 4.00 dB at fast_hot, 85 °C), and at its bottom, 0.889 µA, at 85 °C
+(up to 1.78 dB at slow_cold, where the crossing sits at 38 kHz). It stays within 1.43 dB at
+every other point, and the ripple row reads at most 0.96 dB at the corners' 100 kHz I0.
 
 Wake-up
 -------
@@ -292,16 +295,16 @@ later (5.25 µs after PD on a clock that rises a quarter of a cycle after PD's e
 raises READY 22 cycles after the synchroniser (23.25 µs after PD). The settle time is the
 time after which IOUT stays, at every instant, within 1 % of its mean around its own
 periodic steady state, fitted over the last three periods of the same run as a mean and
-five harmonics of the tone. IOUT settled 12.22 µs after PD at typical, 12.74 µs at
-slow_cold and 14.44 µs at fast_hot, so READY rose 8.81 µs or more after the output had
-settled. The 100 kHz tone then read −180.08° and −0.21 dB at typical, −180.05° and
-−0.86 dB at slow_cold, and −180.09° and +0.36 dB at fast_hot, with THD of −37.3, −38.0
-and −35.3 dB.
+five harmonics of the tone. IOUT settled 12.47 µs after PD at typical, 11.06 µs at
+slow_cold and 14.63 µs at fast_hot, so READY rose 8.62 µs or more after the output had
+settled. The 100 kHz tone then read −180.15° and −0.07 dB at typical, −180.14° and
+−0.74 dB at slow_cold, and −180.17° and +0.54 dB at fast_hot, with THD of −37.5, −39.1
+and −35.4 dB.
 
-Before it settles, IOUT overshoots in the first 4 µs after PD, while GM_c starts against
-I_T: it peaked at 21.9 µA at typical, 36.0 µA at slow_cold and 29.9 µA at fast_hot, and
-its least value was −0.44 µA. The demodulator's input device sees up to about 3.6 times
-its 10 µA bias before READY, so it must not use IOUT until READY is high.
+Before it settles, IOUT overshoots in the first 4 µs after PD: it peaked at 71.3 µA at
+typical, 67.6 µA at slow_cold and 61.2 µA at fast_hot, 3.1 to 4.0 µs after PD, and its
+least value was −0.30 µA. The demodulator's input device sees up to about 7.1 times its
+10 µA bias before READY (typical), so it must not use IOUT until READY is high.
 
 Noise and dynamic range
 -----------------------
@@ -311,7 +314,7 @@ integrated from 1 kHz to 1 MHz. Both lead resistors show their own noise in that
 dynamic range sets that noise against the largest tone whose THD meets −40 dB on the
 model. The model holds the cells' fitted curvature but not the mirrors', so it meets the
 limit up to the 8 µA end of its search, while the transistors meet it at 4 µA with
-2.5 dB to spare at fast_hot. For the 4 µA tone the estimate is 33 dB. Both figures are
+1.0 dB to spare at slow_cold, 85 °C, 1.7 V. For the 4 µA tone the estimate is 33 dB. Both figures are
 estimates and miss the 50 dB stretch row.
 
 Model
@@ -328,8 +331,8 @@ first-order lag on each path for the cells' and mirrors' delay. The bench ``mode
 (``benches/fit_model.py``) fits β and V_T of each cell, the gains w, a, b, c, c_s and o,
 the node conductances and the capacitors with their lead resistors, all from block
 simulations at the corner. It then compares the model's crossing with the analog level's
-own at the same I0. At typical it reads β = 29.1 µA/V² and V_T = 0.693 V for all three
-cells, w = 0.2473, a = 0.4947 and o = 2.003. The capacitors, the lead resistors and the
+own at the same I0. At typical it reads β = 29.4 µA/V² and V_T = 0.687 V for all three
+cells, w = 0.2473, a = 0.4948 and o = 1.990. The capacitors, the lead resistors and the
 wiring of the state nets come from the extracted core.
 
 .. image:: datasheet_model.png
@@ -337,24 +340,23 @@ wiring of the state nets come from the extracted core.
 The upper plot shows one section and a cascade of two, the fourth-order section with
 quadrature outputs that is later work. The lower plot is a long spectrum of the THD tone
 on the model, 256 periods of the 4 µA, 50 kHz tone, which would take hours on the
-transistors. The model reads −61.2 dB there against −44.2 dB on the transistors, because
-it holds the cells' fitted static curvature but neither the mirrors' distortion nor the
-cells' own dynamic second harmonic, so its spectra show the cells' static share of the THD
-only.
+transistors. The model reads −48.3 dB there against −47.0 dB on the transistors. It holds
+the cells' fitted static curvature but neither the mirrors' distortion nor the cells' own
+dynamic second harmonic, so its spectra show the cells' static share of the THD only.
 
 Area
 ----
 
 ==================================  ==============================================
-``gm_cell``, drawn                  18,898 µm², three instances in the core
-``sum_mirror``, drawn               7,518 µm², in the core
-Core, drawn                         126,619 µm² (625.9 × 202.3 µm): the three cells,
+``gm_cell``, drawn                  25,521 µm², three instances in the core
+``sum_mirror``, drawn               8,150 µm², in the core
+Core, drawn                         151,210 µm² (707.0 × 213.9 µm): the three cells,
                                     sum_mirror, C1 and C2 as 20 cap_mim_m3_1 units
                                     of 30 × 30 µm in a ring of 22 dummies, and the
                                     lead resistors
 wake_seq, routed                    867 µm² core (54 cells and 80 fill)
 Whole macro                         not yet drawn; the core and the sequencer add
-                                    to about 127,500 µm² before the bias, input
+                                    to about 152,100 µm² before the bias, input
                                     mirror, precharge and wiring
 ==================================  ==============================================
 
@@ -368,6 +370,6 @@ Mismatch
 --------
 
 Over 30 fixed-seed samples at typical the crossing at a fixed I0 spreads by σ/mean of
-0.0095, so the 3σ spread is 2.9 % against 4 %. The output DC offset σ is 1.05 µA, which
+0.0095, so the 3σ spread is 2.9 % against 4 %. The output DC offset σ is 1.20 µA, which
 misses the 50 nA stretch row because the loop devices are 30 µm² to keep the cells' delay
 down.

@@ -83,7 +83,8 @@ Node r raised to 0.3 V
 
 Width of the kb diode
    W=2 left PXO at its edge on the peaks (−31.7 dB), and W=0.6 and W=1.5 also lost THD
-   (−40.0 and −37.4 dB). W=1 is used.
+   (−40.0 and −37.4 dB). W=1 was used until every Ix unit had a cascode of its own (see
+   "The kb line").
 
 Compensation that slowed the cell
    Three CD units bought q-loop margin but raised the ripple from 1.6 to 2.7 dB. The short
@@ -337,8 +338,9 @@ One cascode line for two kinds of current
    fixed currents, and all of them hung on vcp, an lvt diode on a fixed 2.5 µA. No level of
    vcp suited both: the turn-round cascodes left saturation at 85 °C (−84 mV at fast_hot),
    and KT1, KB and KIS at slow_cold, 85 °C. The I0-following cascodes now hang on a line
-   of their own, vct, an lvt diode (W=0.42 L=2) on a quarter of I_T copied from the
-   replica's output (MPTC, NTD, NTC, PCT), with its own decoupling and power-down pull-up.
+   of their own, vct, set by a quarter of I_T copied from the replica's output (MPTC, NTD,
+   NTC), with its own decoupling and power-down pull-up; its first diode, a narrow lvt
+   device, later gave way to a stack (see "One narrow diode for vct").
    The vcp diode MPCP went from W=0.42 to W=1.5, which gives the fixed-current mirror
    units about 0.1 V less V_SD. The output mirror's cascodes KPS and KPO had been in triode
    at 85 °C, and with them saturated THD at fast_hot went from −40.0 to −41.9 dB on the
@@ -391,6 +393,86 @@ Wider I0 units
    split lines and the wider q sink. M3's stack never bound (216 mV in the tone), and the
    operating point at slow_cold, 85 °C then failed from 12 µA on, so the change was taken
    out.
+
+THD at the ends of supply and temperature
+-----------------------------------------
+
+The thd row runs at typical, slow_cold and fast_hot, and none of them pairs 1.7 V with
+85 °C or fast transistors with −40 °C. At those crossings the drawn core read −36.2 dB at
+ss, 85 °C, 1.7 V (``signoff sim`` of thd at that crossing, on commit d9853b5), and the
+schematics −36.5 to −37.9 dB at tt and ff, 85 °C, 1.7 V and at ff, −40 °C. The project
+row ``thd_supply_temperature`` now runs the thd bench at both supply ends and both
+temperature ends of every corner. We found the causes with a copy of the thd deck that
+saves V_DS and V_dsat of every transistor over the tone, and with one cell in a fixture
+at the filter's own rest (I_x near 4.8 µA) where one copy at a time was replaced by an
+ideal one. Both were scratch decks on the schematics, outside the project.
+
+Turn-round mirrors under narrow cascodes
+   PB, PBC, PC and PCC of sum_mirror and the output mirror PS, PO sat in triode on the
+   tone's peaks, with −35 to −67 mV of V_DS − V_dsat at tt and ff, 85 °C, 1.7 V and at ff,
+   −40 °C. Their W=10 cascodes ran in strong inversion (V_dsat 0.16 V at ss, 85 °C). At
+   W=40 they sit near moderate inversion and leave the turn-round units about 70 mV more.
+   This alone took ss, 85 °C, 1.7 V from −37.1 to −38.9 dB on the schematics, while ff,
+   −40 °C, 1.9 V went from −36.5 to −36.1 dB, so something else dominated there.
+
+One narrow diode for vct
+   PCT (W=0.42) set V_SD(PB) = V_SG(PCT) − V_SG(KPB), which read 1.37 V_dsat(PB) at ss,
+   85 °C and 1.17 V_dsat(PB) at ff, −40 °C: too much where the ceiling over node 2 was
+   short, too little where the turn-round ran cold. vct now comes from four PB units in
+   series, in triode with their gates on vct, under a diode at KPB's density. The stack
+   drops about 1.2 V_dsat of PB at every corner and carries KPB's body effect, and PB,
+   PBC, PC and PCC keep at least 33 mV at every crossing on the schematics.
+
+Ix copies at different V_SD
+   In the cell fixture at ff, −40 °C, 1.9 V the cell's static HD2 read −44.1 dBc for
+   0.1 V peak, and −76 dBc with PXO replaced by an ideal copy of ME's current. At ss,
+   85 °C, 1.7 V an ideal PA took it from −42.6 to −55.3 dBc. PA (into M1, drain on the
+   state) sat at 0.87 V of V_SD at ff, −40 °C, PXO (into the output, under KP) at 0.36 V,
+   and the diode PX at its own V_SG. A gain error common to both copies only scales g, but
+   a difference between them leaves part of Ix in the output, and near saturation that
+   difference moves with Ix. Each Ix unit now has its own cascode on kb at one density: KX
+   over the diode PX, KA over PA and KXO over PXO, with KP left to the I0/2 copy. The
+   three units then share one V_SD and copy Ix exactly at any supply. The units went from
+   W=10 L=6 to W=18 L=6 for less V_dsat. W=15 L=5 served THD as well, but the drawn core's
+   crossing spread read 0.0141 against 0.01333, because at a given L the threshold share
+   of a copy's error does not fall with W. W=20 L=6 slowed node ex, and the ripple at
+   fast_hot rose from 0.50 to 0.99 dB on the schematics.
+
+ME and M4 away from their copies
+   With the copies matched, a 1.7 V supply still cost the cell about 3 dB at 85 °C. SE,
+   the power-down switch in ME's drain, acts as a follower at 1.7 V and held ME's V_DS
+   0.34 V under M1's; at W=4 it gives 0.5 dB back. M4's drain sat on the P4 diode and
+   MO's under the lvt cascode KN, up to 0.9 V apart (ff, −40 °C, 1.9 V). K4, an lvt cascode on b at KN's density,
+   now holds M4's drain as KN holds MO's (0.7 dB).
+
+The kb line
+   Once every Ix unit has a cascode, kb only splits the room over n1 between the units
+   and their cascodes. MKB went from W=1 to W=2. At ss, 85 °C, 1.7 V KA and KXO then keep about 120 mV
+   over the state's peak, where they had kept 1 mV, and PX, PA and PXO keep about 80 mV.
+
+I_T into node 1 on vcp
+   KT1, the cascode of I_T into n1, kept −17 mV at ss, 85 °C, 1.7 V. On vcp instead of
+   vct it had room, and THD read −42.1 dB there on the schematics, but its mirror MPT1
+   then saw another V_SD than the I_T sum copy MPT2, and the output's DC moved by −35% of
+   the input bias through the sum weight of 8. KT1 stays on vct with KT2.
+
+R2 for the slower cells
+   With the wider Ix units the ripple of the drawn core read 1.31 dB at fast_hot with R2
+   at 16 µm, 1.13 dB at 18 µm and 1.08 dB at 20 µm. R2 is now 19 µm.
+
+The result
+   With the drawn core extracted (``make record`` on commit b2790a6) the new row reads
+   −41.0 dB at its worst, slow_cold, 85 °C, 1.7 V, and −42.4 dB or better at every
+   other crossing; the THD row reads −47.0, −47.7 and −44.9 dB at typical, slow_cold and
+   fast_hot. The crossing spread reads 0.0095, the ripple 0.96 dB at most and the
+   output's DC −2.3% to +1.0% of the input bias, and every other row that was met still
+   is. The costs: the output now peaks at 71.3, 67.6 and 61.2 µA at wake-up, where it
+   read 21.9, 36.0 and 29.9 µA; on the schematics KX alone took the peak at typical from
+   14.0 to 50.9 µA, and the wider cascodes of ``sum_mirror`` with K4 took it at slow_cold
+   from 35.7 to 60.7 µA, through currents in the sum node that were not traced. The
+   range sweep reads a ripple of up to 1.78 dB at the bottom of the range at 85 °C, where
+   it read 0.96 dB at most, and up to 4.00 dB at the top. ``gm_cell`` grew from
+   18,898 µm² to 25,521 µm² and the core from 126,619 µm² to 151,210 µm².
 
 The wake-up
 -----------
@@ -521,7 +603,7 @@ R2 for the drawn core
    goal of 1.2 dB. n2 now carries 0.34 pF of wiring ahead of R2, where the estimate had put
    50 fF, and that capacitance takes part of the lead that R2·C2 gives. A longer R2 made
    it worse (1.69 dB at 24 µm), and a shorter one better: 0.82 dB at 17 µm, 0.84 dB at
-   15 µm, where fast_hot takes over. R2 is now 16 µm, and the ripple reads 0.16, 0.70 and
+   15 µm, where fast_hot takes over. R2 went to 16 µm, and the ripple read 0.16, 0.70 and
    0.74 dB at typical, slow_cold and fast_hot, with THD at −44.2, −43.3 and −42.5 dB
    (clean-clone CI run of 31142c2), and 0.83 dB at most at the crossings of the
    specification's ranges (a scratch run of the crossings' trim bench on the drawn core).

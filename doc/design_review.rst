@@ -344,6 +344,11 @@ covered in full, the table says what is missing, and the item stands in
        the model's node fit now reads it from the extracted core.
      - ``signoff/core.toml`` (DRC in both decks, LVS, the core's ripple row, and the fault
        of one MIM unit moved from C1 to C2); every row of ``signoff/caiman_phase.toml``.
+   * - U10
+     - THD missed −40 dB at 1.7 V, 85 °C (−36.2 dB at ss) and at ff, −40 °C, which no corner ran.
+     - high
+     - Wide turn-round cascodes, a vct stack, cascoded Ix units: −41.0 dB at worst.
+     - ``thd_supply_temperature`` at every corner.
    * - U9
      - ``xschem/replica_bias.sch`` was typed out by a script, so an edit in xschem
        would be lost at the next build.

@@ -34,7 +34,7 @@ XCP1_3 n1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * C2, node 2: Q = 0.7 needs C2 near 0.49 C1 with the cell inputs counted
 * The band-pass tail reaches the output through GM_c and its turn-round, and their delay
-* turns it into a gain step above f0. R2 C2 (about 0.15 us) cancels that delay to first
+* turns it into a gain step above f0. R2 C2 (about 0.18 us) cancels that delay to first
 * order, so most of the lead sits here. R1 only trims Q, and a longer R1 lowers the gain
 * at f0 (0.23 dB at typical for 4.1 to 6.15 um).
 XR2 n2 c2 vss sky130_fd_pr__res_high_po_0p35 L=19

@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 2820 -310 0 1 {name=l140 lab=vdda}
 C {devices/lab_pin.sym} 2780 -280 0 0 {name=l141 lab=kb}
 C {devices/lab_pin.sym} 2820 -250 0 1 {name=l142 lab=kb}
 C {devices/lab_pin.sym} 2820 -280 0 1 {name=l143 lab=vdda}
-T {narrow diode: kb splits the room over n1 between the Ix and I0 units and their cascodes;\nwith every Ix unit under a cascode, W = 2 leaves KA and KXO 50 mV more at 85 C and 1.7 V than W = 1} 2840 -270 0 0 0.2 0.2 {}
+T {narrow diode: kb splits the room over n1 between the Ix and I0 units and their cascodes;\nwith every Ix unit under a cascode, W = 2 leaves KA and KXO about 120 mV more at 85 C and 1.7 V than W = 1} 2840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -100 0 0 {name=MKS W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -130 0 1 {name=l144 lab=kb}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l145 lab=vbn}

@@ -49,11 +49,9 @@ follows sqrt(I0).
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 31142c2 (`.ci/run` with an
-empty HOME, exit 0 in 12 min 35 s on 8 cores), whose tables are kept in
-`runs/signoff_caiman_phase.md`, `runs/signoff_core.md`, `runs/signoff_gm_cell.md` and
-`runs/signoff_sum_mirror.md`. The clean-clone CI run of aefa1b8, which changed only the
-benches' helpers and the documents, gave the same figures in 10 min 41 s. The datasheet,
+The figures below are from `make record` on commit b2790a6 (`signoff run -j 8` of every
+configuration), whose tables are kept in `runs/signoff_caiman_phase.md`,
+`runs/signoff_core.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`. The datasheet,
 `doc/datasheet.rst`, gives the same figures for an integrator. Every row of `signoff/caiman_phase.toml` simulates the whole circuit with the
 core (the three cells, `sum_mirror`, C1 and C2 with their lead resistors) from its extracted
 layout (capacitance only) and the other blocks from their schematics, with junction areas
@@ -65,60 +63,69 @@ stand in `signoff/pending` with their reasons and best figures.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| crossing at the lowest I0 | ≤ 70 kHz | 55.5 kHz (−40 °C) | 62.6 kHz (fast_hot, −40 °C) | met |
-| crossing at the highest I0 | ≥ 140 kHz | 197.2 kHz (−40 °C), 130.0 kHz (85 °C) | 113.7 kHz (slow_cold, 85 °C) | open, out of reach on the cell's voltage budget (`runs/tune_high.txt`) |
+| crossing at the lowest I0 | ≤ 70 kHz | 55.1 kHz (−40 °C) | 62.1 kHz (fast_hot, −40 °C) | met |
+| crossing at the highest I0 | ≥ 140 kHz | 198.1 kHz (−40 °C), 131.5 kHz (85 °C) | 116.1 kHz (slow_cold, 85 °C) | open, out of reach on the cell's voltage budget (`runs/tune_high.txt`) |
 | declared I0 span | ≤ 16 | 14.4 (0.889 µA to 12.8 µA) | | met |
-| ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.16 dB | 0.74 dB (fast_hot) | met |
+| ripple, 1 kHz to 1 MHz | ≤ 1.5 dB | 0.59 dB | 0.96 dB (slow_cold) | met |
 | crossing spread, σ/mean of 30 samples | ≤ 0.01333 | 0.0095 | | met |
-| THD, 4 µA at 50 kHz | ≤ −40 dB | −44.2 dB | −42.5 dB (fast_hot) | met |
-| output settled from PD falling, judged on the whole waveform | ≤ 30 µs | 12.22 µs | 14.44 µs (fast_hot) | met |
+| THD, 4 µA at 50 kHz, at both supply ends and both temperature ends of every corner | ≤ −40 dB | −47.0 dB | −41.0 dB (slow_cold, 85 °C, 1.7 V) | met |
+| output settled from PD falling, judged on the whole waveform | ≤ 30 µs | 12.47 µs | 14.63 µs (fast_hot) | met |
 | READY from PD falling | ≤ 30 µs | 23.25 µs | 23.25 µs | met |
-| READY minus the settle time (project row) | ≥ 0 µs | 11.03 µs | 8.81 µs (fast_hot) | met |
-| power-down current, fast_hot | ≤ 200 nA | | 172.5 nA | met |
-| active power | ≤ 400 µW | 345.3 µW | | met |
-| tone phase at 100 kHz | −183° to −177° | −180.08° | | met |
-| tone gain at 100 kHz | ±0.5 dB | −0.21 dB | | met |
-| tone phase at every corner | −183° to −177° | −180.08° | −180.09° (fast_hot) | met |
-| crossing after the search | 99.5 to 100.5 kHz | 99.99 kHz | 99.987 kHz (slow_cold, 85 °C) | met |
-| least loop phase margin | ≥ 45° | 55.7° | 55.6° (slow_cold) | met |
-| settled after a power-up from zero | ≤ 30 µs | 12.13 µs | 17.38 µs (slow_cold) | met |
-| tone phase after that power-up | −183° to −177° | −180.05° | −179.93° (slow_cold) | met |
-| one state at the range ends, power-up against continuation (project row) | ≤ 3 mV | 0.02 mV (85 °C) | 0.04 mV (fast_hot, 85 °C) | met |
-| output offset σ (stretch) | ≤ 50 nA | 1.05 µA | | missed |
-| model crossing against the transistors | ≤ 3% | 0.95% | 1.02% (fast_hot) | met |
-| dynamic range, estimate from the model and .noise (stretch) | ≥ 50 dB | 39.04 dB | 38.71 dB (fast_hot) | missed |
+| READY minus the settle time (project row) | ≥ 0 µs | 10.78 µs | 8.62 µs (fast_hot) | met |
+| power-down current, fast_hot | ≤ 200 nA | | 177.0 nA | met |
+| active power | ≤ 400 µW | 337.9 µW | | met |
+| tone phase at 100 kHz | −183° to −177° | −180.15° | | met |
+| tone gain at 100 kHz | ±0.5 dB | −0.07 dB | | met |
+| tone phase at every corner | −183° to −177° | −180.15° | −180.17° (fast_hot) | met |
+| crossing after the search | 99.5 to 100.5 kHz | 99.99 kHz | 99.988 kHz (typical, 85 °C) | met |
+| least loop phase margin | ≥ 45° | 55.5° | 55.5° (slow_cold) | met |
+| settled after a power-up from zero | ≤ 30 µs | 12.85 µs | 19.97 µs (slow_cold) | met |
+| tone phase after that power-up | −183° to −177° | −180.14° | −180.18° (slow_cold) | met |
+| one state at the range ends, power-up against continuation (project row) | ≤ 3 mV | 0.03 mV (85 °C) | 0.05 mV (fast_hot, 85 °C) | met |
+| output offset σ (stretch) | ≤ 50 nA | 1.20 µA | | missed |
+| model crossing against the transistors | ≤ 3% | 0.92% | 0.92% (fast_hot) | met |
+| dynamic range, estimate from the model and .noise (stretch) | ≥ 50 dB | 39.02 dB | 38.71 dB (fast_hot) | missed |
 | sequencer bench failures | 0 | 0 | | met |
 | sequencer slack, slow and fast library, 5% derate | ≥ 0 ns | 0.68 ns slow, 0.20 ns fast | | met |
 | sequencer routing and DRC violations | 0 | 0 | | met |
 
 The tone's phase and gain, READY and the settle time all come from one wake-up run at each
-corner, whose transient took 190 to 198 s in that CI run. At wake-up the output overshoots
-before it settles: it peaks at 21.9 µA at typical, 36.0 µA at slow_cold and 29.9 µA at
-fast_hot and dips to −0.44 µA, so it is not held between 0 and twice its bias; that item
-stands in `signoff/pending`. The 100 kHz tone of the same run reads −37.3, −38.0 and
-−35.3 dB of THD at typical, slow_cold and fast_hot, which is recorded and gates nothing.
-With the core drawn, the extracted capacitance of the state nets (about 6% of C1 and C2)
-lowers the crossing at a given I0 by about 7%, so the I0 for 100 kHz rose from 4.18 to
-4.85 µA at typical and the top of the range at 85 °C fell further short (design notes,
-"MIM units extract with their plate overlap"). R2 was shortened for the wiring that the
-drawn core puts on n2 (design notes, "R2 for the drawn core").
+corner, whose transient took 354 to 410 s in that run, beside the other benches. At
+wake-up the output overshoots before it settles: it peaks at 71.3 µA at typical, 67.6 µA at
+slow_cold and 61.2 µA at fast_hot, 7.1 times the 10 µA bias at typical, and dips to
+−0.30 µA, so it is not held between 0 and twice its bias; that item stands in `signoff/pending`. The 100 kHz tone of the same run
+reads −37.5, −39.1 and −35.4 dB of THD at typical, slow_cold and fast_hot, which is
+recorded and gates nothing. The THD row of the specification was run at typical,
+slow_cold and fast_hot only, and the project row `thd_supply_temperature` runs the same
+bench at 1.7 V and 1.9 V and at −40 °C and 85 °C on each corner, where the turn-round
+mirrors and the cells' copies of I_x once ran out of V_DS (design notes, "THD at the ends
+of supply and temperature"). With the core drawn, the extracted capacitance of the state
+nets (about 6% of C1 and C2) lowers the crossing at a given I0 by about 7%, so the I0 for
+100 kHz is 4.77 µA at typical against 4.08 µA on the schematics (`signoff sim` of trim
+with `--schematic` on the same commit), and the top of the range at 85 °C falls further
+short (design notes, "MIM units extract with their plate overlap").
+R2 was shortened for the wiring that the drawn core puts on n2 and lengthened again to
+19 µm for the slower cells (design notes, "R2 for the drawn core", "R2 for the slower
+cells").
 
 The cell's voltage budget, the headroom of every device and the range sweep are records
 outside CI (`make budget`, `make headroom`, `make range-sweep`). Every device of the cells,
 the replica and the sources into n1 and n2 keeps 50 mV of V_DS − V_dsat at each corner's own
-100 kHz I0 at both temperature ends, but not at the ends of the range, and the ripple passes
-1.5 dB at the top of the range at 85 °C and at fast_hot, −40 °C; both stand in
-`signoff/pending`.
+100 kHz I0 at both temperature ends (54.0 mV at least, on commit b2790a6), but not at the
+ends of the range. The range sweep on the same commit reads a ripple above 1.5 dB at the top
+of the range at every corner and temperature end (up to 4.00 dB at fast_hot, 85 °C) and at
+its bottom at 85 °C (up to 1.78 dB at slow_cold, where the crossing sits at 38 kHz). Both
+stand in `signoff/pending`.
 
 The drawn cells pass DRC in the kit's KLayout deck and in Magic and match their schematics
-in LVS. `gm_cell` (18,898 µm²) holds its own linearity row, THD −45.3 dB at typical and
-−44.1 dB at fast_hot for 0.1 V peak against −40 dB, and its loops' margin on the extracted
-cell, 55.7° at least. `sum_mirror` (7,518 µm²) holds its GM_c
-copy ratio within +0.19% to +0.24% against ±0.8%. The drawn `core` (126,619 µm²) passes DRC
-in both decks and matches `spice/core.spice` in LVS, and holds its own ripple row (0.74 dB at
-fast_hot against 1.5 dB) driven through the input mirror, the replica and the precharge.
-Its second row, the band-pass crossing read on the node voltage of node 2, reads 106.1 to
-108.3 kHz against 98 to 102 kHz, because the delay from node 2 to the output puts the
+in LVS. `gm_cell` (25,521 µm²) holds its own linearity row, THD −43.2 dB at typical and
+−41.9 dB at fast_hot for 0.1 V peak against −40 dB, and its loops' margin on the extracted
+cell, 55.3° at least. `sum_mirror` (8,150 µm²) holds its GM_c
+copy ratio within +0.19% to +0.25% against ±0.8%. The drawn `core` (151,210 µm²) passes DRC
+in both decks and matches `spice/core.spice` in LVS, and holds its own ripple row (1.02 dB at
+slow_cold against 1.5 dB) driven through the input mirror, the replica and the precharge.
+Its second row, the band-pass crossing read on the node voltage of node 2, reads 106.8 to
+108.8 kHz against 98 to 102 kHz, because the delay from node 2 to the output puts the
 node's centre above the output's crossing, so `signoff/core.toml` gives SIGNOFF OPEN with
 that row in `signoff/pending`. Five planted faults are [[fault]] entries and are
 caught: a drain of `sum_mirror` on the wrong net (LVS), a MIM unit of C1 drawn on C2's net in
