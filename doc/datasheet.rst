@@ -9,9 +9,11 @@ The transfer is
     H(s) = (s²τ² − sτ/Q + 1) / (s²τ² + sτ/Q + 1),  Q = 0.7
 
 so the magnitude is flat and the phase falls through −180° at f0 = 1/(2πτ). The tuning
-current I0 places f0, which follows sqrt(I0). We set I0 for a 100 kHz crossing at each
-corner. PD powers the macro down, and a small sequencer on CLK brings it back up and
-raises READY once the output can be used.
+current I0 places f0, which follows sqrt(I0). I0 must be set for a 100 kHz crossing at
+the operating temperature and supply, by a reference that tracks them or by a trim loop,
+because a held I0 moves the crossing (see "Operating conditions"). PD powers the macro
+down, and a small sequencer on CLK brings it back up and raises READY once the output can
+be used.
 
 Every figure below names the run that made it. Figures marked *transistors* come from the
 whole circuit in ngspice with the core (the three cells, sum_mirror, C1 and C2 with their
@@ -27,7 +29,7 @@ Pins
 Pin         Direction  Function
 ==========  =========  ================================================================
 IIN         in         signal current on a 10 µA bias, from a 1 MΩ ∥ 2 pF source
-I0          in         tuning current, 0.889 µA to 12.8 µA (nominal 4.157 µA)
+I0          in         tuning current, 0.889 µA to 12.8 µA (4.77 µA gives 100 kHz at typical)
 IOUT        out        output current into the demodulator's diode-connected nfet_01v8
 PD          in         power-down, active high, asynchronous
 CLK         in         1 MHz sequencer clock
@@ -45,7 +47,14 @@ Supply (VDDA, VDDD)               1.7 V to 1.9 V
 Temperature                       −40 °C to 85 °C
 Input                             10 µA bias, tone up to 4 µA peak, 1 MΩ ∥ 2 pF source
 Load                              diode-connected nfet_01v8, W = 2 µm, L = 1 µm
-I0                                declared range 0.889 µA to 12.8 µA (14.4 : 1)
+I0                                declared range 0.889 µA to 12.8 µA (14.4 : 1), set for
+                                  a 100 kHz crossing at the operating temperature and
+                                  supply. Trimmed for 100 kHz, it runs from 2.32 µA
+                                  (fast_hot, −40 °C) to 8.87 µA (slow_cold, 85 °C), and
+                                  is 4.77 µA at typical (trim bench, ``make record`` on
+                                  commit b2790a6). Held at 4.85 µA, the crossing reads
+                                  125.8 kHz at −40 °C and 86.4 kHz at 85 °C at typical
+                                  (``make range-sweep`` on the same commit).
 PD after power-up                 high while the supplies ramp and for 50 µs after the
                                   input bias appears
 ================================  =====================================================
@@ -89,7 +98,7 @@ Worst is the worst corner against the limit.
      -
      - transistors
      - met
-   * - Group delay at the crossing, nominal I0 (ideal 4Q/ω0 = 4.46 µs)
+   * - Group delay at the crossing, I0 = 4.157 µA (ideal 4Q/ω0 = 4.46 µs)
      - none
      - 4.58 µs
      - 4.09 µs to 4.74 µs (crossings of 104.9 and 92.1 kHz)
@@ -309,7 +318,7 @@ least value was −0.30 µA. The demodulator's input device sees up to about 7.1
 Noise and dynamic range
 -----------------------
 
-The output noise is taken from ``.noise`` of the whole circuit at the nominal I0 and
+The output noise is taken from ``.noise`` of the whole circuit at I0 = 4.157 µA and
 integrated from 1 kHz to 1 MHz. Both lead resistors show their own noise in that run. The
 dynamic range sets that noise against the largest tone whose THD meets −40 dB on the
 model. The model holds the cells' fitted curvature but not the mirrors', so it meets the

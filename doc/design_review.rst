@@ -344,6 +344,11 @@ covered in full, the table says what is missing, and the item stands in
        the model's node fit now reads it from the extracted core.
      - ``signoff/core.toml`` (DRC in both decks, LVS, the core's ripple row, and the fault
        of one MIM unit moved from C1 to C2); every row of ``signoff/caiman_phase.toml``.
+   * - U11
+     - The datasheet gave the schematics' 4.157 µA as nominal I0 and never said that a held I0 moves the crossing.
+     - medium
+     - Typical trim in the pin table; trimmed range and held-I0 crossings under Operating conditions.
+     - trim bench; ``make range-sweep``.
    * - U10
      - THD missed −40 dB at 1.7 V, 85 °C (−36.2 dB at ss) and at ff, −40 °C, which no corner ran.
      - high

@@ -40,7 +40,7 @@ follows sqrt(I0).
 | Pin | Direction | Function |
 |---|---|---|
 | IIN | in | signal current on a 10 µA bias, from a 1 MΩ ∥ 2 pF source |
-| I0 | in | tuning current within the declared range (`benches/i0_range.inc`) |
+| I0 | in | tuning current within the declared range (`benches/i0_range.inc`), set for a 100 kHz crossing at the operating temperature and supply, since a held I0 moves the crossing (datasheet, "Operating conditions") |
 | IOUT | out | output current into the demodulator's diode-connected nfet_01v8 |
 | PD | in | power-down, active high, asynchronous; held high for 50 µs after the input bias appears |
 | CLK | in | 1 MHz clock of the sequencer |
