@@ -67,7 +67,8 @@ Performance
 -----------
 
 Run: ``make record`` on commit b2790a6 (``signoff run`` of
-``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``. The plots come
+``signoff/caiman_phase.toml``), kept in ``runs/signoff_caiman_phase.md``; the clean-clone
+CI run of 1bcf113 gave the same table. The plots come
 from the same run, and the tuning plot from ``make range-sweep`` on the same circuit.
 Worst is the worst corner against the limit.
 
@@ -313,7 +314,9 @@ and −35.4 dB.
 Before it settles, IOUT overshoots in the first 4 µs after PD: it peaked at 71.3 µA at
 typical, 67.6 µA at slow_cold and 61.2 µA at fast_hot, 3.1 to 4.0 µs after PD, and its
 least value was −0.30 µA. The demodulator's input device sees up to about 7.1 times its
-10 µA bias before READY (typical), so it must not use IOUT until READY is high.
+10 µA bias before READY (typical, the worst of the three sign-off corners; the wake-up is
+not run at the other ends of supply and temperature), so it must not use IOUT until READY
+is high.
 
 Noise and dynamic range
 -----------------------

@@ -51,9 +51,12 @@ follows sqrt(I0).
 
 The figures below are from `make record` on commit b2790a6 (`signoff run -j 8` of every
 configuration), whose tables are kept in `runs/signoff_caiman_phase.md`,
-`runs/signoff_core.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`. The datasheet,
-`doc/datasheet.rst`, gives the same figures for an integrator. Every row of `signoff/caiman_phase.toml` simulates the whole circuit with the
-core (the three cells, `sum_mirror`, C1 and C2 with their lead resistors) from its extracted
+`runs/signoff_core.md`, `runs/signoff_gm_cell.md` and `runs/signoff_sum_mirror.md`. The
+clean-clone CI run of 1bcf113, which adds only records, documents, comments and the plot
+target's install of matplotlib to it, gave the same four tables (`.ci/run` with an empty
+HOME, exit 0 in 23 min 22 s on 8 cores). The datasheet, `doc/datasheet.rst`, gives the
+same figures for an integrator. Every row of `signoff/caiman_phase.toml` simulates the
+whole circuit with the core (the three cells, `sum_mirror`, C1 and C2 with their lead resistors) from its extracted
 layout (capacitance only) and the other blocks from their schematics, with junction areas
 and estimated wire loads between the blocks. signoff's table calls these figures "on the
 schematic", because part of the circuit is still schematic. Each bench that needs f0 =
@@ -137,11 +140,11 @@ releases READY one cycle early (the sequencer bench).
 Each block's shortest bench was also run once at the crossings of the specification's
 ranges (ss at −40 °C and 1.7 V, ff at 85 °C and 1.7 V, ss with low passives and ff with high
 passives, each also at −40 °C and 85 °C for the ripple), recorded in `runs/crossings.txt` on
-bea5f65, before the core was drawn.
-Every block worked there. The ripple read 1.233 dB at ff with high passives at −40 °C and
-1.09 dB or less at every other crossing, so the goal of 1.2 dB is missed there by 0.03 dB,
-which stands in `signoff/pending`. The 100 kHz tone's gain, which the specification holds
-at typical only, read −1.03 dB at ss, −40 °C, 1.7 V.
+bea5f65, before the core was drawn and before the present cells; the present circuit has
+not been run there, which stands in `signoff/pending`. On that circuit every block worked
+there, the ripple read 1.233 dB at ff with high passives at −40 °C and 1.09 dB or less at
+every other crossing, against the plan's goal of 1.2 dB, and the 100 kHz tone's gain, which
+the specification holds at typical only, read −1.03 dB at ss, −40 °C, 1.7 V.
 
 ## Layout of the repository
 
