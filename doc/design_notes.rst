@@ -442,13 +442,16 @@ ME and M4 away from their copies
    With the copies matched, a 1.7 V supply still cost the cell about 3 dB at 85 °C. SE,
    the power-down switch in ME's drain, acts as a follower at 1.7 V and held ME's V_DS
    0.34 V under M1's; at W=4 it gives 0.5 dB back. M4's drain sat on the P4 diode and
-   MO's under the lvt cascode KN, up to 0.9 V apart (ff, −40 °C, 1.9 V). K4, an lvt cascode on b at KN's density,
-   now holds M4's drain as KN holds MO's (0.7 dB).
+   MO's under the lvt cascode KN, up to 0.9 V apart (ff, −40 °C, 1.9 V). K4, an lvt
+   cascode on b at KN's density, now holds M4's drain as KN holds MO's (0.7 dB).
 
 The kb line
    Once every Ix unit has a cascode, kb only splits the room over n1 between the units
-   and their cascodes. MKB went from W=1 to W=2. At ss, 85 °C, 1.7 V KA and KXO then keep about 120 mV
-   over the state's peak, where they had kept 1 mV, and PX, PA and PXO keep about 80 mV.
+   and their cascodes. MKB went from W=1 to W=2. At ss, 85 °C, 1.7 V KA and KXO then keep
+   about 120 mV over the state's peak, where they had kept 1 mV, and PX, PA and PXO keep
+   about 80 mV. A pull-down of kb in power-down raised the analog power-down current to
+   253 nA against 200 nA (a scratch run of the power-down bench at fast_hot) and was
+   taken out.
 
 I_T into node 1 on vcp
    KT1, the cascode of I_T into n1, kept −17 mV at ss, 85 °C, 1.7 V. On vcp instead of

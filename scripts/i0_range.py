@@ -29,11 +29,14 @@ def start(corner, temperature):
     return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
+def out_folder(process):
+    return process.args[process.args.index("--out") + 1]
+
+
 def grid(process, corner):
     text = process.communicate()[0]
     # The summary line of signoff sim is cut short, so the grid is read from the bench's own output.
-    out = process.args[process.args.index("--out") + 1]
-    for log in sorted(Path(out).glob("spec/range/*/command.log")):
+    for log in sorted(Path(out_folder(process)).glob("spec/range/*/command.log")):
         text += "\n" + log.read_text()
     currents = {int(k): float(v) for k, v in re.findall(r"grid_i0_ua_(\d+) ?= ?([-0-9.e+]+)", text)}
     crossings = {int(k): float(v) for k, v in re.findall(r"grid_f180_khz_(\d+) ?= ?([-0-9.e+]+)", text)}
@@ -94,7 +97,7 @@ def main():
         else:
             notes.append(f"{name}: {current * 1e6:.3f} uA for {target / 1e3:.1f} kHz at {place}")
         found[name] = current
-        sources.add(source(process.args[process.args.index("--out") + 1]))
+        sources.add(source(out_folder(process)))
 
     low, high, nominal = found["low"], found["high"], found["nominal"]
     span = high / low
